@@ -1,0 +1,32 @@
+PYTHON ?= python3
+CONFIG := signoff/hopra.toml
+CORNER ?= tt
+BENCH ?= stage
+
+.PHONY: setup tables demo sim test pending clean
+
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+tables:
+	$(PYTHON) tables/gmid.py
+
+# one bench at one corner, while designing
+sim:
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# the stage at tt, and a plot of its output
+demo: setup
+	signoff sim $(CONFIG) stage --corner tt
+	$(PYTHON) docs/plot_stage.py build/signoff/hopra.sim.stage/spec/stage/tt docs/stage_tt.png
+
+pending:
+	@echo "signoff/pending (open items):"
+	@grep -v '^[[:space:]]*$$' signoff/pending | sed 's/^/  /'
+
+# every configuration in signoff/, whole
+test: setup pending
+	set -e; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config; done
+
+clean:
+	rm -rf build

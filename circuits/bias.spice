@@ -1,0 +1,60 @@
+.subckt hopra_bias IREF VBPT VCN VCP VBPREF PDI PDIB VDDA VSS
+
+* IREF runs into a self-cascode NMOS pair whose gate node is VCN itself: VCN sits one
+* M5 gate-source voltage above the triode drop of the lower device, which is where
+* the amplifier's mirror drains should stay. IREF keeps it live in PD.
+* Each PMOS generator copies the amplifier's devices at their current density and
+* length, under a copy of their header.
+
+* IREF SELF-CASCODE, VCN
+* The pass device joins the pin to the gate line; it carries no DC current and keeps
+* pin disturbances off VCN.
+XMNP IREF VDDA VCN VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XMNC IREF VCN NX VSS sg13_lv_nmos w=9.2u l=1u ng=2           ; M5 copy at 1.09 uA/um, gm/ID 17 (table, L = 1 um)
+XMNB NX VCN VSS VSS sg13_lv_nmos w=1.7u l=2u ng=1           ; triode, puts the mirror drain (FA, FB) at 0.21 V
+
+* VBPT, TAIL GATE: 15 UA
+XMHT HT PDI VDDA VDDA sg13_lv_pmos w=2u l=0.13u ng=1         ; header copy, 40 um x 15 / 296
+XM0R VBPT VBPT HT VDDA sg13_lv_pmos w=8.9u l=0.5u ng=1       ; M0 copy at 1.68 uA/um, gm/ID 12 (table, L = 0.5 um)
+XMKT1 VBPT PDIB KT VSS sg13_lv_nmos w=1u l=0.13u ng=1         ; cut, two in series against leakage
+XMKT2 KT PDIB ST VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMST1 ST VCN SXT VSS sg13_lv_nmos w=13.8u l=1u ng=3          ; 1.5 x IREF pair
+XMST2 SXT VCN VSS VSS sg13_lv_nmos w=2.55u l=2u ng=1
+XMPT VBPT PKB VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1        ; park
+
+* VCP, CASCODE GATES: 15 UA
+* The upper device copies M9 at its gate-source drop plus VCP's own: in triode it
+* drops the headroom that M9 keeps in the amplifier.
+XMHC HC PDI VDDA VDDA sg13_lv_pmos w=2.7u l=0.13u ng=1        ; header copy, 24 um x 15 / 131
+XM9C ZC VCP HC VDDA sg13_lv_pmos w=2.2u l=0.5u ng=1          ; M9 length, narrowed so ZC sits at M9's drain (0.98 V tt)
+XM7C VCP VCP ZC VDDA sg13_lv_pmos w=22u l=0.5u ng=2          ; M7 copy at 0.68 uA/um, gm/ID 16 (table, L = 0.5 um)
+XMKC1 VCP PDIB KC VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMKC2 KC PDIB SC VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMSC1 SC VCN SXC VSS sg13_lv_nmos w=13.8u l=1u ng=3
+XMSC2 SXC VCN VSS VSS sg13_lv_nmos w=2.55u l=2u ng=1
+XMPC VCP PKB VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1
+
+* VBPREF, M9/M10 GATE AT (K-1) I_T/4: 20 UA
+* 20 uA for the M9/M10 gate load of the CMFB preset.
+* M9 copy under an M7 copy on VCP, so it sees the amplifier's drain voltage too.
+XMHR HR PDI VDDA VDDA sg13_lv_pmos w=3.7u l=0.13u ng=1        ; header copy, 24 um x 20 / 131
+XM9R ZR VBPREF HR VDDA sg13_lv_pmos w=22u l=0.5u ng=2        ; M9 copy at 0.91 uA/um, gm/ID 14 (table, L = 0.5 um)
+XM7R VBPREF VCP ZR VDDA sg13_lv_pmos w=29.3u l=0.5u ng=3     ; M7 copy at 0.68 uA/um
+XMKR1 VBPREF PDIB KR VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMKR2 KR PDIB SR VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMSR1 SR VCN SXR VSS sg13_lv_nmos w=18.4u l=1u ng=4          ; 2 x IREF pair
+XMSR2 SXR VCN VSS VSS sg13_lv_nmos w=3.4u l=2u ng=1
+XMPR VBPREF PKB VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1
+
+* PARK DRIVE
+* Falls slowly after PDI rises, so the sinks are cut before the lines are parked; rises
+* fast when PDI falls, to release the lines at once.
+XMPKP PKB PDI VDDA VDDA sg13_lv_pmos w=1u l=0.3u ng=1
+XMPKN PKB PDI VSS VSS sg13_lv_nmos w=0.3u l=2u ng=1
+
+Cw_ht HT VSS 1f
+Cw_hc HC VSS 1f
+Cw_hr HR VSS 1f
+Cw_pkb PKB VSS 2f
+
+.ends

@@ -1,0 +1,51 @@
+.subckt hopra_cmfb OP ON VCMCTL VCMO VBPREF P1 P1B P2 P2B PRE PREB VDDA VSS
+
+* Every node here sits between 0.5 and 0.8 V, so each transmission gate pairs a
+* long NMOS (L = 0.5 um, vth 0.27 V, gm/ID table) with a PMOS at L = 0.2 um.
+* Bottom plates (MINUS) face the driven output side, to keep their parasitic off
+* VCMCTL.
+
+* SENSE CAPACITORS
+XCC1 VCMCTL OP cap_cmim w=14.1u l=14.1u                      ; 0.30 pF against 0.12 pF of M9 gate, CM loop near 45 MHz
+XCC2 VCMCTL ON cap_cmim w=14.1u l=14.1u
+
+* REFRESH CAPACITORS
+XCR1 RB1 RA1 cap_cmim w=8.1u l=8.1u                          ; 0.10 pF, a quarter of Cc
+XCR2 RB2 RA2 cap_cmim w=8.1u l=8.1u
+
+* REFRESH ON P1
+XMR1AN RA1 P1 VCMO VSS sg13_lv_nmos w=2u l=0.5u ng=1         ; about 4 kohm at ss_cold, 0.4 ns on 0.1 pF
+XMR1AP RA1 P1B VCMO VDDA sg13_lv_pmos w=4u l=0.2u ng=1
+XMR1BN RB1 P1 VBPREF VSS sg13_lv_nmos w=2u l=0.5u ng=1
+XMR1BP RB1 P1B VBPREF VDDA sg13_lv_pmos w=4u l=0.2u ng=1
+XMR2AN RA2 P1 VCMO VSS sg13_lv_nmos w=2u l=0.5u ng=1
+XMR2AP RA2 P1B VCMO VDDA sg13_lv_pmos w=4u l=0.2u ng=1
+XMR2BN RB2 P1 VBPREF VSS sg13_lv_nmos w=2u l=0.5u ng=1
+XMR2BP RB2 P1B VBPREF VDDA sg13_lv_pmos w=4u l=0.2u ng=1
+
+* TRANSFER ON P2
+XMT1AN RA1 P2 OP VSS sg13_lv_nmos w=2u l=0.5u ng=1
+XMT1AP RA1 P2B OP VDDA sg13_lv_pmos w=4u l=0.2u ng=1
+XMT1BN RB1 P2 VCMCTL VSS sg13_lv_nmos w=2u l=0.5u ng=1
+XMT1BP RB1 P2B VCMCTL VDDA sg13_lv_pmos w=4u l=0.2u ng=1
+XMT2AN RA2 P2 ON VSS sg13_lv_nmos w=2u l=0.5u ng=1
+XMT2AP RA2 P2B ON VDDA sg13_lv_pmos w=4u l=0.2u ng=1
+XMT2BN RB2 P2 VCMCTL VSS sg13_lv_nmos w=2u l=0.5u ng=1
+XMT2BP RB2 P2B VCMCTL VDDA sg13_lv_pmos w=4u l=0.2u ng=1
+
+* PRESET WHILE PRE
+* VCMCTL carries about 0.9 pF, so its gate is as wide as those on OP and ON.
+XMPON OP PRE VCMO VSS sg13_lv_nmos w=6u l=0.5u ng=1          ; 1.2 kohm at ss_cold
+XMPOP OP PREB VCMO VDDA sg13_lv_pmos w=12u l=0.2u ng=2
+XMPNN ON PRE VCMO VSS sg13_lv_nmos w=6u l=0.5u ng=1
+XMPNP ON PREB VCMO VDDA sg13_lv_pmos w=12u l=0.2u ng=2
+XMPCN VCMCTL PRE VBPREF VSS sg13_lv_nmos w=6u l=0.5u ng=1
+XMPCP VCMCTL PREB VBPREF VDDA sg13_lv_pmos w=12u l=0.2u ng=2
+
+* WIRING
+Cw_ra1 RA1 VSS 2f
+Cw_ra2 RA2 VSS 2f
+Cw_rb1 RB1 VSS 2f
+Cw_rb2 RB2 VSS 2f
+
+.ends

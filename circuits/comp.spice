@@ -1,0 +1,104 @@
+.subckt hopra_comp VOUTP VOUTN VTEST VCMO P1 P1B P2 P2B CKC CKCB PDI CMP VDDA VDDD VSS
+
+* On P1 the top plates reset to VCMO and the bottom plates sit at VTEST (P side) and
+* VCMO (N side); on P2 CA and CC move to the pins and CB to VCMO. With four equal
+* capacitors the input step is (VOUTP - VOUTN - 2 (VTEST - VCMO)) C / Ctop, so the
+* decision is at zero differential and the output common mode drops out.
+
+* BOTTOM-PLATE PHASE, LATE
+* The bottom plates let go after the top plates, so no bottom-switch charge is
+* trapped on the floating top plates.
+XMLA P1L1 P1 VDDA VDDA sg13_lv_pmos w=1u l=0.3u ng=1
+XMLB P1L1 P1 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
+XMLC P1L2 P1L1 VDDA VDDA sg13_lv_pmos w=1u l=0.3u ng=1
+XMLD P1L2 P1L1 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
+
+* CAPACITORS, 110 FF EACH
+* Ten times the input gate: the gates float while the tail turns on, and their
+* channel charge kicks the top plates back.
+XCA INP BA cap_cmim w=8.5u l=8.5u                             ; pin load about 110 fF on P2
+XCB INP BB cap_cmim w=8.5u l=8.5u
+XCC INN BC cap_cmim w=8.5u l=8.5u
+XCD INN BD cap_cmim w=8.5u l=8.5u                           ; dummy, equal top-plate totals
+
+* BOTTOM SWITCHES
+* NMOS at L = 0.5 um (vth about 0.27 V) beside a PMOS, for nodes from 0.32 to 0.82 V.
+* Wide enough (about 1 kohm) that the bottom plates hold still while the StrongARM
+* kicks the top plates; CD gets the same pair so both sides see the same impedance.
+XMA1N BA P1L2 VTEST VSS sg13_lv_nmos w=4u l=0.5u ng=2
+XMA1P BA P1L1 VTEST VDDA sg13_lv_pmos w=4u l=0.2u ng=2
+XMA2N BA P2 VOUTP VSS sg13_lv_nmos w=4u l=0.5u ng=2
+XMA2P BA P2B VOUTP VDDA sg13_lv_pmos w=4u l=0.2u ng=2
+XMB1N BB P1L2 VTEST VSS sg13_lv_nmos w=4u l=0.5u ng=2
+XMB1P BB P1L1 VTEST VDDA sg13_lv_pmos w=4u l=0.2u ng=2
+XMB2N BB P2 VCMO VSS sg13_lv_nmos w=4u l=0.5u ng=2
+XMB2P BB P2B VCMO VDDA sg13_lv_pmos w=4u l=0.2u ng=2
+XMC1N BC P1L2 VCMO VSS sg13_lv_nmos w=4u l=0.5u ng=2
+XMC1P BC P1L1 VCMO VDDA sg13_lv_pmos w=4u l=0.2u ng=2
+XMC2N BC P2 VOUTN VSS sg13_lv_nmos w=4u l=0.5u ng=2
+XMC2P BC P2B VOUTN VDDA sg13_lv_pmos w=4u l=0.2u ng=2
+XMD1N BD P1L2 VCMO VSS sg13_lv_nmos w=4u l=0.5u ng=2
+XMD1P BD P1L1 VCMO VDDA sg13_lv_pmos w=4u l=0.2u ng=2
+XMD2N BD P2 VCMO VSS sg13_lv_nmos w=4u l=0.5u ng=2
+XMD2P BD P2B VCMO VDDA sg13_lv_pmos w=4u l=0.2u ng=2
+
+* TOP-PLATE RESET TO VCMO
+* Equal gates at equal voltage: their charge is common mode.
+XMTPN INP P1 VCMO VSS sg13_lv_nmos w=0.5u l=0.5u ng=1
+XMTPP INP P1B VCMO VDDA sg13_lv_pmos w=0.5u l=0.2u ng=1
+XMTNN INN P1 VCMO VSS sg13_lv_nmos w=0.5u l=0.5u ng=1
+XMTNP INN P1B VCMO VDDA sg13_lv_pmos w=0.5u l=0.2u ng=1
+
+* CLOCK, CKC DURING P2 ONLY
+XMKPA CKN CKC VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1
+XMKPB CKN P2 VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1
+XMKNA CKN CKC MK VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMKNB MK P2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+
+* STRONGARM, PMOS INPUT PAIR
+* PMOS for the kit's lower A_VT (2.2 against 3.9 mV um) and for the input common
+* mode near 0.45 V. 3 um x 0.4 um: sigma(dVT) = 2.2 / sqrt(1.2) = 2.0 mV.
+XMT S CKN VDDA VDDA sg13_lv_pmos w=2u l=0.3u ng=1             ; L = 0.3 um: 0.4 nA/um off at ff_hot (leakage table)
+XMIP XA INP S VDDA sg13_lv_pmos w=3u l=0.4u ng=2
+XMIN XB INN S VDDA sg13_lv_pmos w=3u l=0.4u ng=2
+XM3 OA OB XA VDDA sg13_lv_pmos w=1u l=0.13u ng=1
+XM4 OB OA XB VDDA sg13_lv_pmos w=1u l=0.13u ng=1
+XM5 OA OB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XM6 OB OA VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMRA XA CKN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMRB XB CKN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMRC OA CKN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMRD OB CKN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+Cw_xa XA VSS 1f
+Cw_xb XB VSS 1f
+Cw_inp INP VSS 1f
+Cw_inn INN VSS 1f
+
+* NAND SR LATCH
+* Equal NOR2 loads on OA and OB; PDI forces the reset side.
+XMSA1 SM1 VSS VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMSA2 SB OB SM1 VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMSA3 SB OB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMSA4 SB VSS VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMRA1 RM1 PDI VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMRA2 RB OA RM1 VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMRA3 RB OA VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMRA4 RB PDI VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMQ1 Q SB VDDA VDDA sg13_lv_pmos w=0.5u l=0.3u ng=1
+XMQ2 Q QB VDDA VDDA sg13_lv_pmos w=0.5u l=0.3u ng=1
+XMQ3 Q SB MQ VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMQ4 MQ QB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMQB1 QB RB VDDA VDDA sg13_lv_pmos w=0.5u l=0.3u ng=1
+XMQB2 QB Q VDDA VDDA sg13_lv_pmos w=0.5u l=0.3u ng=1
+XMQB3 QB RB MQB VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMQB4 MQB Q VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* LEVEL SHIFTER TO VDDD
+XMCL LC RC VDDD VDDD sg13_lv_pmos w=0.3u l=0.3u ng=1
+XMCR RC LC VDDD VDDD sg13_lv_pmos w=0.3u l=0.3u ng=1
+XMCA LC Q VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
+XMCB RC QB VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
+XMCO1 CMP LC VDDD VDDD sg13_lv_pmos w=1u l=0.13u ng=1
+XMCO2 CMP LC VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+.ends
