@@ -97,5 +97,9 @@ else
   echo "cm_err_mv = $&cm_max"
   echo "hold_err_mv = $&hold_max"
 end
+
+* Waveforms for the demo plot (docs/plot_stage.py), into the run's own folder
+set wr_singlescale
+wrdata stage_wave.txt vind voutd
 .endc
 .end
