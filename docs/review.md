@@ -19,3 +19,16 @@ The plan was reviewed before any circuit existed. Each finding below has the tes
 | R11 | No DC path in PHI2, so .op/.ac is meaningless | Static residues with the clock stopped in PHI2; AC about a transient operating point held by bench-side teraohm paths | gain, loop and cmloop benches print their operating points | STATE_R11 |
 | R12 | The wake bench dominates CI time | Phases at the cliffs plus a few mid-phase points; faults on short benches | CI wall time in the README | STATE_R12 |
 | R13 | Pins keep the precheck's sample through PD | S7 closed and OP/ON at VCMO while PRE is high | stage bench PD cycle (pins at VCMO in PD); testmode bench in a later part | STATE_R13 |
+
+## Second review (cases 1 to 6, read from the plan and the specification)
+
+The second review was written by reading the plan and the specification; nothing had been simulated. Each case was then run on the shortest bench that shows it. The outcome column uses the same words as the project's closing note on that review.
+
+| Case | What the review found, in our words | Outcome | Test or run | State |
+|---|---|---|---|---|
+| 1 | A two-pair StrongARM balances only for small inputs; at full swing its threshold sits near 0.68 V, not 2 (VTEST - VCMO) = 0.475 V, so good parts would fail the precheck | fixed: the comparator subtracts VTEST - VCMO on cap_cmim capacitors refreshed in PHI1 and decides with one input pair, used in PHI2 only | comp_th bench (threshold at output CM 0.52, 0.57, 0.62 V), own row comp_threshold | STATE_C1 |
+| 2 | A CMP = 1 left by the last test survives a power-down, so a stage that never woke could pass | the latch half is fixed: PDI clears the CMP latch (own row comp_pd_reset on the comp_run bench, and the planted fault comp_latch_reset_unwired); the sequencer half (count only from CMP low; PD_SEQ replaces PD while TEST_EN is high) is not built yet and stands in signoff/pending under sequencer | comp_run bench | STATE_C2 |
+| 3 | With VDDD below VDDA the first VDDA gate that takes PD is half on, and the pd row ran only at VDDD = 1.32 V | fixed: PD and PD_SEQ enter VDDA through cross-coupled level shifters; the pd bench runs again at VDDD = 1.08 V and prints the larger current | pd bench at ff_hot (both VDDD runs printed), clkgen_ls bench | STATE_C3 |
+| 4 | The output held through PHI1 moves by tens of mV when S7 opens, and no row read it | still open where missed: the stage bench prints hold_err_mv, held to 10 mV by the own row hold | stage bench, row hold | STATE_C4 |
+| 5 | The switch resistances allowed in R8 leave about 9 mV of the previous sample after a full-scale reversal | fixed: S2 <= 1 kohm and S4 <= 2 kohm at ss_cold (own rows ron_s2, ron_s4), and the stage bench alternates -0.25 and +0.25 V on successive samples | scnet_ron bench, stage bench | STATE_C5 |
+| 6 | The precheck may read CMP in the dip at the start of PHI2 and reject a good part | not built yet: the rule (read CMP at a fixed cycle near the end of PHI2, timed from the synchronised P1S edge) stands in the sequencer's entry of signoff/pending | testmode bench, in a later part | not built yet |
