@@ -145,6 +145,13 @@ let gap_p2h_p1_ns = (tp1r - tp2hf)*1e9
 echo "gap_p1d_p2_ns = $&gap_p1d_p2_ns"
 echo "gap_p2h_p1_ns = $&gap_p2h_p1_ns"
 
+* HOLD SWITCH ORDER: P2HB WITH P2H, P2 ONLY AFTER THEM
+meas tran tp2hbr WHEN v(p2hb)=$&vmid RISE=1 TD=395n
+let skew_p2hb_p2h_ns = (tp2hbr - tp2hf)*1e9
+let p2_after_p2h_ns = (tp2f - tp2hf)*1e9
+echo "skew_p2hb_p2h_ns = $&skew_p2hb_p2h_ns"
+echo "p2_after_p2h_ns = $&p2_after_p2h_ns"
+
 * ACTIVE POWER OVER TWO WHOLE PERIODS
 meas tran qact INTEG i(VDDA) from=400n to=600n
 let power_mw = -qact/200e-9*vdda_b*1e3

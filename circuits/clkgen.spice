@@ -99,6 +99,14 @@ XGD P1I D2 P1DN VDDX VSS VDDA VSS hopra_clkgen_nor2 wn=0.8u wp=2u
 XSP1D P1D SP1D VDDX VSS VDDA VSS hopra_clkgen_inv wn=0.3u wp=0.6u
 XGP2 PHI2 SP1D PREBI P2N VDDA VSSX VDDA VSS hopra_clkgen_nand3 wn=1.2u wp=1u
 
+* P2 HELD WHILE THE P2H LINE IS HIGH, CLEARED BY PRE
+* S5 and the CMFB's P2 switches open only after S7, so their charge never reaches
+* the pins. The hold term takes the P2 line itself, so the P2H that PRE keeps high
+* cannot start a P2 when PRE ends.
+XGP2K P2 P2H P2K VDDA VSSX VDDA VSS hopra_clkgen_nand2
+XGP2G P2N P2K P2G VDDX VSS VDDA VSS hopra_clkgen_nand2
+XGP2N P2G PREBI P2NN VDDA VSSX VDDA VSS hopra_clkgen_nand2 wn=1.2u wp=1u
+
 * P2H = P2 OR PRE
 XIP2 P2N P2I VDDX VSS VDDA VSS hopra_clkgen_inv wn=0.5u wp=1u
 XGP2H P2I PREI P2HN VDDX VSS VDDA VSS hopra_clkgen_nor2 wn=1u wp=4u
@@ -118,10 +126,10 @@ XBPDD P1DN PDII BPDD VDDX VSS VDDA VSS hopra_clkgen_nor2 wn=1.2u wp=4u
 XBPDE BPDD P1DB VDDA VSSD VDDA VSS hopra_clkgen_inv wn=5u wp=10u ng=2
 
 * P2, P2B DRIVERS
-XBP2A P2N BP2A VDDX VSS VDDA VSS hopra_clkgen_inv wn=0.5u wp=1u
+XBP2A P2NN BP2A VDDX VSS VDDA VSS hopra_clkgen_inv wn=0.5u wp=1u
 XBP2B BP2A BP2B VDDA VSSX VDDA VSS hopra_clkgen_inv wn=1.5u wp=3u
 XBP2C BP2B P2 VDDA VSS VDDA VSS hopra_clkgen_inv wn=5u wp=14u ng=2 lp=0.3u   ; P2 is low in PD: L = 0.3 um, 0.4 nA/um off (leakage table)
-XBP2D P2N BP2D VDDX VSS VDDA VSS hopra_clkgen_inv wn=1.2u wp=2.4u
+XBP2D P2NN BP2D VDDX VSS VDDA VSS hopra_clkgen_inv wn=1.2u wp=2.4u
 XBP2E BP2D P2B VDDA VSS2 VDDA VSS hopra_clkgen_inv wn=5u wp=10u ng=2
 
 * P2H, P2HB DRIVERS
@@ -129,7 +137,11 @@ XBPHA P2HN BPHA VDDA VSSX VDDA VSS hopra_clkgen_inv wn=1u wp=2u
 XBPHB BPHA BPHB VDDX VSS VDDA VSS hopra_clkgen_inv wn=4u wp=8u ng=2
 XBPHC BPHB P2H VDDA VSSH VDDA VSS hopra_clkgen_inv wn=16u wp=32u ng=8
 XBPHD P2HN PDII BPHD VDDX VSS VDDA VSS hopra_clkgen_nor2 wn=3u wp=10u
-XBPHE BPHD P2HB VDDA VSSH VDDA VSS hopra_clkgen_inv wn=16u wp=32u ng=8
+* The pass gate stands in for the inverter that P2H has more, so P2HB no longer
+* leads P2H by 0.2 ns (within 0.05 ns at tt and ff_hot, P2HB 0.1 ns late at ss).
+XMPHTN BPHD VDDA BPHT VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMPHTP BPHD VSS BPHT VDDA sg13_lv_pmos w=1u l=0.13u ng=1
+XBPHE BPHT P2HB VDDA VSSH VDDA VSS hopra_clkgen_inv wn=16u wp=32u ng=8
 
 * PRE, PREB, PDI, PDIB DRIVERS
 XBPRA PREBI BPRA VDDA VSSX VDDA VSS hopra_clkgen_inv wn=0.4u wp=0.8u
@@ -165,6 +177,8 @@ XIS2 S1B P1S VDDD VSS VDDD VSS hopra_clkgen_inv wn=0.8u wp=1.6u
 Cw_p1n P1N VSS 2f
 Cw_p1dn P1DN VSS 2f
 Cw_p2n P2N VSS 2f
+Cw_p2nn P2NN VSS 2f
+Cw_p2g P2G VSS 1f
 Cw_p2hn P2HN VSS 3f
 Cw_a1 A1 VSS 2f
 Cw_prei PREI VSS 2f

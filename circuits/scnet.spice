@@ -76,14 +76,17 @@ XMS7NN ON P2H VOUTN VSS sg13_lv_nmos w=90u l=0.5u ng=20
 XMS7PN ON P2HB VOUTN VDDA sg13_lv_pmos w=180u l=0.2u ng=40
 
 * S7 CHARGE DUMMIES
-* Gates on the pin side, shorted and driven in antiphase, take back the channel
-* charge that S7 leaves on the pin when it opens. S5 opens just before S7, so
-* OP/ON are not held by the loop and the 1 pF pin takes most of S7's charge:
-* 0.85 of S7's width nulls the held error at tt (stage bench), where half would
-* leave about 25 mV.
-XMD7NP VOUTP P2HB VOUTP VSS sg13_lv_nmos w=76.5u l=0.5u ng=17
-XMD7PP VOUTP P2H VOUTP VDDA sg13_lv_pmos w=153u l=0.2u ng=34
-XMD7NN VOUTN P2HB VOUTN VSS sg13_lv_nmos w=76.5u l=0.5u ng=17
-XMD7PN VOUTN P2H VOUTN VDDA sg13_lv_pmos w=153u l=0.2u ng=34
+* Each dummy gate is fed through its own resistor, so a dummy forms only after
+* both halves of S7 are off and takes its whole channel charge from the pin. S5
+* stays closed until S7 is open, so the pin's share of S7's charge is set by the
+* capacitances: 0.54 of S7's width nulls the held step at tt, ss and ff (hold_err_mv).
+XRD7NP P2HB GD7NP VSS rppd w=1u l=4u                          ; 1.1 kohm, 4 squares of rppd
+XRD7NN P2HB GD7NN VSS rppd w=1u l=4u
+XRD7PP P2H GD7PP VSS rppd w=1u l=4u
+XRD7PN P2H GD7PN VSS rppd w=1u l=4u
+XMD7NP VOUTP GD7NP VOUTP VSS sg13_lv_nmos w=48.6u l=0.5u ng=20
+XMD7PP VOUTP GD7PP VOUTP VDDA sg13_lv_pmos w=97.2u l=0.2u ng=40
+XMD7NN VOUTN GD7NN VOUTN VSS sg13_lv_nmos w=48.6u l=0.5u ng=20
+XMD7PN VOUTN GD7PN VOUTN VDDA sg13_lv_pmos w=97.2u l=0.2u ng=40
 
 .ends
