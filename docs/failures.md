@@ -12,7 +12,7 @@ The falling TCLK edge coupled into the floating node of the CKC level shifter's 
 The kickback into the floating top plates was asymmetric. The P side's bottom plates sat behind weak 1 um switches while the dummy capacitor was tied straight to VCMO, and a -13 mV input became +20 mV during evaluation (comp_th, tt). Every capacitor, the dummy included, now has the same 4 um transmission gates, and the capacitors were raised to 110 fF with a smaller input pair.
 
 ## Hold-switch charge left a large error on the pins
-With dummies of half the hold switch's width, the pins moved by about 40 mV when S7 opened. S5 opened just before S7, so OP/ON floated and the 1 pF pin took most of S7's channel charge. Dummies of 0.85 of S7's width brought the held change to 8.5 mV at tt, but it was 17.6 mV at ff_hot with the opposite sign (stage, hold_err_mv, and a shortened copy of it at +-0.5 V). Three causes were found. P2HB led P2H by 0.2-0.26 ns, so the NMOS dummies formed while the NMOS half of S7 was still on and drew part of their charge from OP. The PMOS dummies formed while the NMOS half was on. S5 and the CMFB's P2 switches opened while S7 still joined OP/ON to the pins, so part of their charge reached the pins too. The fix has three parts. P2 is now held high until the P2H line has fallen, so S7 opens first. A pass gate in the P2HB path removes the skew (within 0.05 ns at tt and ff_hot). Each dummy gate is fed through a 1.1 kohm rppd resistor, so the dummies form after S7 is open. With S7 opening first, the pin's share of the charge is set by the capacitances, and dummies of 0.54 of S7's width null the held step at +-0.5 V to within 3.1 mV at all four corners (shortened stage copy). On the whole stage bench hold_err_mv is now 4.2 mV at tt, 4.7 mV at ff_hot and 3.4 mV at ss_cold, against 8.5 and 18.4 mV before at tt and ff_hot. The largest steps are now at intermediate levels (0.1-0.3 V differential), and the pins still swing by up to 37 mV for the first 2-3 ns of PHI1 while the dummies form.
+With dummies of half the hold switch's width, the pins moved by about 40 mV when S7 opened. S5 opened just before S7, so OP/ON floated and the 1 pF pin took most of S7's channel charge. Dummies of 0.85 of S7's width brought the held change to 8.5 mV at tt, but it was 17.6 mV at ff_hot with the opposite sign (stage, hold_err_mv, and a shortened copy of it at +-0.5 V). Three causes were found. P2HB led P2H by 0.2-0.26 ns, so the NMOS dummies formed while the NMOS half of S7 was still on and drew part of their charge from OP. The PMOS dummies formed while the NMOS half was on. S5 and the CMFB's P2 switches opened while S7 still joined OP/ON to the pins, so part of their charge reached the pins too. The fix has three parts. P2 is now held high until the P2H line has fallen, so S7 opens first. A pass gate in the P2HB path removes the skew (within 0.05 ns at tt and ff_hot). Each dummy gate is fed through a 1.1 kohm rppd resistor, so the dummies form after S7 is open. With S7 opening first, the pin's share of the charge is set by the capacitances, and dummies of 0.54 of S7's width null the held step at +-0.5 V to within 3.1 mV at all four corners (shortened stage copy). On the whole stage bench hold_err_mv is now 4.2 mV at tt, 4.7 mV at ff_hot and 3.4 mV at ss_cold (run with rshunt = 1e12, since the bench's operating point does not converge at ss_cold without it), against 8.5 and 18.4 mV before at tt and ff_hot. The largest steps are now at intermediate levels (0.1-0.3 V differential), and the pins still swing by up to 37 mV for the first 2-3 ns of PHI1 while the dummies form.
 
 ## P2 started when PRE ended
 The first version of the hold term held P2 high while the P2H line was high. PRE also holds P2H high, so when PRE ended P2 pulsed high together with P1 and P1D (clkgen_phase at tt, overlap_p1_p2_v = 1.03 V). The hold term now takes the P2 line itself, as a latch that P2 sets and the falling P2H clears, so a P2H that PRE holds high cannot start a P2 (overlap_p1_p2_v = 0.008 V).
