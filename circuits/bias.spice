@@ -38,7 +38,7 @@ XMPC VCP PKB VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1
 * 20 uA for the M9/M10 gate load of the CMFB preset.
 * M9 copy under an M7 copy on VCP, so it sees the amplifier's drain voltage too.
 XMHR HR PDI VDDA VDDA sg13_lv_pmos w=3.7u l=0.13u ng=1        ; header copy, 24 um x 20 / 131
-XM9R ZR VBPREF HR VDDA sg13_lv_pmos w=22u l=0.5u ng=2        ; M9 copy at 0.91 uA/um, gm/ID 14 (table, L = 0.5 um)
+XM9R ZR VBPREF HR VDDA sg13_lv_pmos w=11.7u l=0.3u ng=2      ; M9 copy at 1.8 uA/um, gm/ID 13.5 (table, L = 0.3 um), set so the CM error spans -10..+10 mV over the corners
 XM7R VBPREF VCP ZR VDDA sg13_lv_pmos w=29.3u l=0.5u ng=3     ; M7 copy at 0.68 uA/um
 XMKR1 VBPREF PDIB KR VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XMKR2 KR PDIB SR VSS sg13_lv_nmos w=1u l=0.13u ng=1

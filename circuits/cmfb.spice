@@ -6,22 +6,22 @@
 * VCMCTL.
 
 * SENSE CAPACITORS
-XCC1 VCMCTL OP cap_cmim w=14.1u l=14.1u                      ; 0.30 pF against 0.12 pF of M9 gate, CM loop near 45 MHz
-XCC2 VCMCTL ON cap_cmim w=14.1u l=14.1u
+XCC1 VCMCTL OP cap_cmim w=11.5u l=11.5u                      ; 0.20 pF; with Cr, 0.4 pF a side in PHI2 against 0.41 pF of M9/M10 gates
+XCC2 VCMCTL ON cap_cmim w=11.5u l=11.5u
 
 * REFRESH CAPACITORS
-XCR1 RB1 RA1 cap_cmim w=8.1u l=8.1u                          ; 0.10 pF, a quarter of Cc
-XCR2 RB2 RA2 cap_cmim w=8.1u l=8.1u
+XCR1 RB1 RA1 cap_cmim w=11.5u l=11.5u                      ; equal to Cc, so each PHI2 removes half of the error on Cc
+XCR2 RB2 RA2 cap_cmim w=11.5u l=11.5u
 
 * REFRESH ON P1
-XMR1AN RA1 P1 VCMO VSS sg13_lv_nmos w=2u l=0.5u ng=1         ; about 4 kohm at ss_cold, 0.4 ns on 0.1 pF
-XMR1AP RA1 P1B VCMO VDDA sg13_lv_pmos w=4u l=0.2u ng=1
-XMR1BN RB1 P1 VBPREF VSS sg13_lv_nmos w=2u l=0.5u ng=1
-XMR1BP RB1 P1B VBPREF VDDA sg13_lv_pmos w=4u l=0.2u ng=1
-XMR2AN RA2 P1 VCMO VSS sg13_lv_nmos w=2u l=0.5u ng=1
-XMR2AP RA2 P1B VCMO VDDA sg13_lv_pmos w=4u l=0.2u ng=1
-XMR2BN RB2 P1 VBPREF VSS sg13_lv_nmos w=2u l=0.5u ng=1
-XMR2BP RB2 P1B VBPREF VDDA sg13_lv_pmos w=4u l=0.2u ng=1
+XMR1AN RA1 P1 VCMO VSS sg13_lv_nmos w=0.5u l=0.5u ng=1       ; 16 kohm at ss_cold, 3 ns on 0.2 pF; small, as their charge is left on Cr
+XMR1AP RA1 P1B VCMO VDDA sg13_lv_pmos w=1u l=0.2u ng=1
+XMR1BN RB1 P1 VBPREF VSS sg13_lv_nmos w=0.5u l=0.5u ng=1
+XMR1BP RB1 P1B VBPREF VDDA sg13_lv_pmos w=1u l=0.2u ng=1
+XMR2AN RA2 P1 VCMO VSS sg13_lv_nmos w=0.5u l=0.5u ng=1
+XMR2AP RA2 P1B VCMO VDDA sg13_lv_pmos w=1u l=0.2u ng=1
+XMR2BN RB2 P1 VBPREF VSS sg13_lv_nmos w=0.5u l=0.5u ng=1
+XMR2BP RB2 P1B VBPREF VDDA sg13_lv_pmos w=1u l=0.2u ng=1
 
 * TRANSFER ON P2
 XMT1AN RA1 P2 OP VSS sg13_lv_nmos w=2u l=0.5u ng=1
