@@ -34,7 +34,7 @@ XMT2BN RB2 P2 VCMCTL VSS sg13_lv_nmos w=2u l=0.5u ng=1
 XMT2BP RB2 P2B VCMCTL VDDA sg13_lv_pmos w=4u l=0.2u ng=1
 
 * PRESET WHILE PRE
-* VCMCTL carries about 0.9 pF, so its gate is as wide as those on OP and ON.
+* VCMCTL carries about 0.8 pF (Cc and the M9/M10 gates), so its gate is as wide as those on OP and ON.
 XMPON OP PRE VCMO VSS sg13_lv_nmos w=6u l=0.5u ng=1          ; 1.2 kohm at ss_cold
 XMPOP OP PREB VCMO VDDA sg13_lv_pmos w=12u l=0.2u ng=2
 XMPNN ON PRE VCMO VSS sg13_lv_nmos w=6u l=0.5u ng=1

@@ -19,3 +19,6 @@ With 2 kohm bench resistors the VCMO pin sagged by 15-20 mV under the switched-c
 
 ## Bench measures that voided their runs
 A `meas` that finds nothing voids the run, and `v(a,b)` is not accepted by `meas` inside a control loop. The settle bench now takes the last crossing of the error band, which always exists, and every bench forms differential signals as vectors before measuring them. Each `tran` opens a new plot, so values that must survive a rerun are kept in variables.
+
+## Output common mode sat 40-50 mV low
+The SC CMFB has no loop gain on the difference between the gate voltage that M9/M10 need and VBPREF, so the output CM error is that difference plus what the switches leave on Cc. VBPREF's replica still copied M9 at L = 0.5 um and 0.91 uA/um after M9/M10 moved to 80u/0.3u at 1.7 uA/um, and VBPREF sat 23-31 mV above the needed gate voltage at every corner (a DC deck that finds the VCMCTL giving zero output current with OP = ON = VCMO). On top of that, the refresh switches left their channel charge on Cr, and Cr = Cc/3 removed only a quarter of the error on Cc each period, so the error after PRE took many periods to settle (stage at tt, cm_err_mv 51.4; wake ended "output still moving"). The replica is now M9 at L = 0.3 um and the same density (11.7u, 21 uA against 137 uA), Cr equals Cc (both 0.2 pF, so the PHI2 load is unchanged), and the refresh switches are a quarter of their width. Stage cm_err_mv is now 2.8 at tt and 7.5 at ff_hot. The replica does not track the input pair's channel-length modulation (M1b drains at the mirror gate, M2a at the folding node), which moves M9's current by -9 % (ss_cold) to +10 % (ff_hot) against the replica; the width is set so that this spans about -7 to +12 mV over the corners.
