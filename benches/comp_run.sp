@@ -14,8 +14,11 @@ XN2 out mid 0 0 sg13_lv_nmos w=2u l=0.13u ng=1
 .ends
 
 * PHASES AS CLKGEN MAKES THEM: P1 1-49.5 NS, P2 51-99.5 NS; 200 MHZ TEST CLOCK
-VP1 sp1 0 PULSE(0 {vdd} 1n 0.2n 0.2n 48.3n 100n)
-VP1B sp1b 0 PULSE({vdd} 0 1n 0.2n 0.2n 48.3n 100n)
+* P1 is already high at t = 0 (the first PHI1 begins before the bench does): with P1
+* and P2 both low the comparator's plates float, held only by leakage, and at ss_cold
+* the operating point found no solution (comp_th, ss_cold: op failed, timestep too small).
+VP1 sp1 0 PULSE({vdd} 0 49.5n 0.2n 0.2n 51.3n 100n)
+VP1B sp1b 0 PULSE(0 {vdd} 49.5n 0.2n 0.2n 51.3n 100n)
 VP2 sp2 0 PULSE(0 {vdd} 51n 0.2n 0.2n 48.3n 100n)
 VP2B sp2b 0 PULSE({vdd} 0 51n 0.2n 0.2n 48.3n 100n)
 VCK sck 0 PULSE(0 {vdd} 0.3n 0.2n 0.2n 2.3n 5n)

@@ -49,11 +49,31 @@ XMTPP INP P1B VCMO VDDA sg13_lv_pmos w=0.5u l=0.2u ng=1
 XMTNN INN P1 VCMO VSS sg13_lv_nmos w=0.5u l=0.5u ng=1
 XMTNP INN P1B VCMO VDDA sg13_lv_pmos w=0.5u l=0.2u ng=1
 
-* CLOCK, CKC DURING P2 ONLY
+* P2 ENABLE, LATE RISE
+* TCLK runs free against PHI2, so a CKC pulse may be high when P2 closes the bottom
+* switches. A decision taken then sees the top plates still settling from the 0.24 V
+* steps of CB and CC (2 ns to 0.1 mV at ss_hot behind a 200 ohm pin); at ss_hot it
+* read +48 mV for a settled -6.4 mV and set CMP, a threshold 18 mV low. P2D rises
+* 2.2 ns (ff_hot) to 3.8 ns (ss_hot) after P2 and falls with it.
+* A weak long PMOS slews P2X up when P2B falls: 0.6 um x 2 um at full VSG gives
+* 8 uA at tt and ff_hot (tables/gmid_pmos_tt.csv, ff_hot.csv, L = 2 um, VGS 1.2 V,
+* VDS 0.6 V: 12.9 and 12.6 uA/um), so 0.6 V on about 28 fF takes about 2 ns.
+* In PD P2B is high: the long PMOS is off at 0.07 nA/um (tables/leakage.csv).
+XMEP P2X P2B VDDA VDDA sg13_lv_pmos w=0.6u l=2u ng=1           ; slow rise: the delay
+XMEN P2X P2B VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1          ; fast fall when P2 ends
+XCE P2X VSS cap_cmim w=4u l=4u                                 ; 24 fF, plus 4 fF of gates
+XMEP1 P2Y P2X VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1       ; two inverters restore the slow edge
+XMEN1 P2Y P2X VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMEP2 P2D P2Y VDDA VDDA sg13_lv_pmos w=0.6u l=0.3u ng=1        ; L = 0.3 um: off in PD, 0.4 nA/um at ff_hot (tables/leakage.csv)
+XMEN2 P2D P2Y VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+
+* CLOCK, CKC DURING P2 ONCE P2D IS UP (NAND3)
 XMKPA CKN CKC VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1
 XMKPB CKN P2 VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1
-XMKNA CKN CKC MK VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XMKNB MK P2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMKPC CKN P2D VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1
+XMKNA CKN CKC MK VSS sg13_lv_nmos w=1.5u l=0.13u ng=1         ; 1.5 um: three in series pull CKN down as fast as two at 1 um did
+XMKNB MK P2 MK2 VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
+XMKNC MK2 P2D VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
 
 * STRONGARM, PMOS INPUT PAIR
 * PMOS for the kit's lower A_VT (2.2 against 3.9 mV um) and for the input common

@@ -22,3 +22,9 @@ With 2 kohm bench resistors the VCMO pin sagged by 15-20 mV under the switched-c
 
 ## Bench measures that voided their runs
 A `meas` that finds nothing voids the run, and `v(a,b)` is not accepted by `meas` inside a control loop. The settle bench now takes the last crossing of the error band, which always exists, and every bench forms differential signals as vectors before measuring them. Each `tran` opens a new plot, so values that must survive a rerun are kept in variables.
+
+## Comparator decided while its top plates were still settling
+comp_th read a threshold 18 mV low at ss_hot (457.1 mV against 475 mV at output cm 0.57 V; thr_err_mv 20.4) and 4.4 mV low at tt. The StrongARM's clock was CKC and P2, and the bench's CKC (like a free-running TCLK) can be high when P2 rises. The first decision of each PHI2 was then taken within 0.2 ns of the bottom switches closing, while CB and CC were still stepping by 0.24 V and the 200 ohm pins were recovering. With the pins held 13 mV below threshold (0.462 V; fixed-input debug deck at ss_hot) the settled top-plate difference was -6.4 mV, but the first decision saw about +48 mV and set CMP; the nine later decisions of the same PHI2 all read correctly. The fix is in the comparator's clock, not in its front end: CKN is now a NAND3 of CKC, P2 and P2D, a copy of P2 that rises 2.2 ns (ff_hot) to 3.8 ns (ss_hot) late through a weak 2 um PMOS on 24 fF and falls with P2. Decisions now start only once the top plates have settled. comp_th at ss_hot, cm 0.57 V, moved from 457.1 to 472.1 mV.
+
+## comp_th found no operating point at ss_cold
+The bench's phases began with P1 and P2 both low, so at t = 0 the comparator's top plates and bottom plates floated, held only by off-switch leakage. At -20 C that leakage is too small for the DC solution: the operating point failed (gmin and source stepping both failed; "timestep too small, trouble with node xd1.mid", a bench driver node that only names where the solver stopped). The comp_th and comp_run benches now start with P1 already high (the PHI1 waveform is unchanged from 49.5 ns on), so the operating point sees every plate driven. No numerical option was needed.
