@@ -63,7 +63,8 @@ XMEP P2X P2B VDDA VDDA sg13_lv_pmos w=0.6u l=2u ng=1           ; slow rise: the 
 XMEN P2X P2B VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1          ; fast fall when P2 ends
 XCE P2X VSS cap_cmim w=4u l=4u                                 ; 24 fF, plus 4 fF of gates
 XMEP1 P2Y P2X VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1       ; two inverters restore the slow edge
-XMEN1 P2Y P2X VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMEN1 P2Y P2X MEN1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1         ; two in series: off in PD, 2.7 nA/um alone at ff_hot (tables/leakage.csv)
+XMEN1B MEN1 P2X VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMEP2 P2D P2Y VDDA VDDA sg13_lv_pmos w=0.6u l=0.3u ng=1        ; L = 0.3 um: off in PD, 0.4 nA/um at ff_hot (tables/leakage.csv)
 XMEN2 P2D P2Y VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 
