@@ -24,11 +24,17 @@ XCD INN BD cap_cmim w=8.5u l=8.5u                           ; dummy, equal top-p
 * BOTTOM SWITCHES
 * NMOS at L = 0.5 um (vth about 0.27 V) beside a PMOS, for nodes from 0.32 to 0.82 V.
 * Wide enough (about 1 kohm) that the bottom plates hold still while the StrongARM
-* kicks the top plates; CD gets the same pair so both sides see the same impedance.
+* kicks the top plates; the dummy CD gets the same pair as CB.
+* EQUAL IMPEDANCE: the tail's common-mode kick turns differential unless both top
+* plates see the same source impedance while the StrongARM decides. On P2 CB and CD
+* sit at VCMO alike, but CA passes VOUTP (0.81 V at threshold) and CC VOUTN (0.33 V):
+* with equal 4 um gates CA's path was 1.6 kohm against 0.66 kohm (tt), and the
+* threshold read 4.4 mV low at tt. XMA2P at 8 um gives 0.85/0.66, 1.06/1.04,
+* 1.01/0.71 and 0.64/0.70 kohm at tt, ss_hot, ss_cold, ff_hot (op of one gate pair).
 XMA1N BA P1L2 VTEST VSS sg13_lv_nmos w=4u l=0.5u ng=2
 XMA1P BA P1L1 VTEST VDDA sg13_lv_pmos w=4u l=0.2u ng=2
 XMA2N BA P2 VOUTP VSS sg13_lv_nmos w=4u l=0.5u ng=2
-XMA2P BA P2B VOUTP VDDA sg13_lv_pmos w=4u l=0.2u ng=2
+XMA2P BA P2B VOUTP VDDA sg13_lv_pmos w=8u l=0.2u ng=2       ; 8 um: see EQUAL IMPEDANCE below
 XMB1N BB P1L2 VTEST VSS sg13_lv_nmos w=4u l=0.5u ng=2
 XMB1P BB P1L1 VTEST VDDA sg13_lv_pmos w=4u l=0.2u ng=2
 XMB2N BB P2 VCMO VSS sg13_lv_nmos w=4u l=0.5u ng=2
