@@ -28,3 +28,6 @@ comp_th read a threshold 18 mV low at ss_hot (457.1 mV against 475 mV at output 
 
 ## comp_th found no operating point at ss_cold
 The bench's phases began with P1 and P2 both low, so at t = 0 the comparator's top plates and bottom plates floated, held only by off-switch leakage. At -20 C that leakage is too small for the DC solution: the operating point failed (gmin and source stepping both failed; "timestep too small, trouble with node xd1.mid", a bench driver node that only names where the solver stopped). The comp_th and comp_run benches now start with P1 already high (the PHI1 waveform is unchanged from 49.5 ns on), so the operating point sees every plate driven. No numerical option was needed.
+
+## Comparator threshold 4 mV low from unequal switch impedance
+With the clock fixed, comp_th still read 470.6 mV at tt and 471-472 mV at the other corners. A fixed-input deck at tt (0.471 V at the pins) settled the top plates to -1.9 mV and the StrongARM still decided high, so the offset arose during the decision. The tail's turn-on kicks both top plates alike, and that kick stays common mode only if both plates see the same source impedance. Every bottom switch had the same 4 um gates, but on P2 CA passes VOUTP (0.81 V at threshold), where the NMOS is nearly off, and CC passes VOUTN (0.33 V). CA's path was 1.6 kohm against CC's 0.66 kohm at tt (operating point of one gate pair), so the P-side plate rose further and favoured a high decision. CA's P2 PMOS is now 8 um wide, which brings the two paths to 0.85/0.66, 1.06/1.04, 1.01/0.71 and 0.64/0.70 kohm at tt, ss_hot, ss_cold and ff_hot. A short staircase at output CM 0.57 V then read 473.75, 475.25, 474.25 and 475.25 mV at those corners, against 470.75 mV at tt before. At 10 um the slow-hot and fast-hot thresholds went above 475.5 mV.
