@@ -60,6 +60,10 @@ CCMP cmp 0 10f
 
 .control
 * scalars live in shell variables: each tran opens a new plot
+* Steps of at most 50 ps: near balance the StrongARM regenerates with a time constant
+* of about 25 ps (ff_hot); gear let its step grow to 60 ps inside such a decision and
+* Newton then failed (comp_th ff_hot: timestep too small at 556 ns; the reported node
+* xd1.mid only names where the solver stopped). 50 ps costs about 1.6x in run time.
 set thr_err = 0
 set thr_max = 0
 set thr_min = 1
@@ -70,7 +74,7 @@ foreach cmk 0.57 0.545 0.595
   alterparam v0 = 0.445
   alterparam dv = 3e-3
   reset
-  tran 0.5n 2100n
+  tran 0.5n 2100n 0 50p
   let vhalf = 0.5*v(vddd)[0]
   let tc = -1
   meas tran tc WHEN v(cmp)=$&vhalf RISE=1 TD=60n
@@ -85,7 +89,7 @@ foreach cmk 0.57 0.545 0.595
   alterparam v0 = $v0fs
   alterparam dv = 0.25e-3
   reset
-  tran 0.5n 2100n
+  tran 0.5n 2100n 0 50p
   let vhalf = 0.5*v(vddd)[0]
   let tf = -1
   meas tran tf WHEN v(cmp)=$&vhalf RISE=1 TD=60n
