@@ -27,7 +27,10 @@ A `meas` that finds nothing voids the run, and `v(a,b)` is not accepted by `meas
 comp_th read a threshold 18 mV low at ss_hot (457.1 mV against 475 mV at output cm 0.57 V; thr_err_mv 20.4) and 4.4 mV low at tt. The StrongARM's clock was CKC and P2, and the bench's CKC (like a free-running TCLK) can be high when P2 rises. The first decision of each PHI2 was then taken within 0.2 ns of the bottom switches closing, while CB and CC were still stepping by 0.24 V and the 200 ohm pins were recovering. With the pins held 13 mV below threshold (0.462 V; fixed-input debug deck at ss_hot) the settled top-plate difference was -6.4 mV, but the first decision saw about +48 mV and set CMP; the nine later decisions of the same PHI2 all read correctly. The fix is in the comparator's clock, not in its front end: CKN is now a NAND3 of CKC, P2 and P2D, a copy of P2 that rises 2.2 ns (ff_hot) to 3.8 ns (ss_hot) late through a weak 2 um PMOS on 24 fF and falls with P2. Decisions now start only once the top plates have settled. comp_th at ss_hot, cm 0.57 V, moved from 457.1 to 472.1 mV.
 
 ## comp_th found no operating point at ss_cold
-The bench's phases began with P1 and P2 both low, so at t = 0 the comparator's top plates and bottom plates floated, held only by off-switch leakage. At -20 C that leakage is too small for the DC solution: the operating point failed (gmin and source stepping both failed; "timestep too small, trouble with node xd1.mid", a bench driver node that only names where the solver stopped). The comp_th and comp_run benches now start with P1 already high (the PHI1 waveform is unchanged from 49.5 ns on), so the operating point sees every plate driven. No numerical option was needed.
+After the clock change above, the first comp_th run at ss_cold stopped at t = 0. The bench's phases began with P1 and P2 both low, so at t = 0 the comparator's top plates and bottom plates floated, held only by off-switch leakage. At -20 C that leakage is too small for the DC solution: the operating point failed (gmin and source stepping both failed; "timestep too small, trouble with node xd1.mid", a bench driver node that only names where the solver stopped). The comp_th and comp_run benches now start with P1 already high (the PHI1 waveform is unchanged from 49.5 ns on), so the operating point sees every plate driven. No numerical option was needed.
 
 ## Comparator threshold 4 mV low from unequal switch impedance
 With the clock fixed, comp_th still read 470.6 mV at tt and 471-472 mV at the other corners. A fixed-input deck at tt (0.471 V at the pins) settled the top plates to -1.9 mV and the StrongARM still decided high, so the offset arose during the decision. The tail's turn-on kicks both top plates alike, and that kick stays common mode only if both plates see the same source impedance. Every bottom switch had the same 4 um gates, but on P2 CA passes VOUTP (0.81 V at threshold), where the NMOS is nearly off, and CC passes VOUTN (0.33 V). CA's path was 1.6 kohm against CC's 0.66 kohm at tt (operating point of one gate pair), so the P-side plate rose further and favoured a high decision. CA's P2 PMOS is now 8 um wide, which brings the two paths to 0.85/0.66, 1.06/1.04, 1.01/0.71 and 0.64/0.70 kohm at tt, ss_hot, ss_cold and ff_hot. A short staircase at output CM 0.57 V then read 473.75, 475.25, 474.25 and 475.25 mV at those corners, against 470.75 mV at tt before. At 10 um the slow-hot and fast-hot thresholds went above 475.5 mV.
+
+## comp_th stopped inside a near-balanced decision
+Before any change here, comp_th at ss_cold had stopped at 586 ns ("timestep too small, trouble with node xd1.mid", the lead's run). With the changes above, ff_hot stopped the same way at 556 ns, in the fine staircase at output CM 0.57 V. That run's decision had already been found, but the row counted no value. A copy of that single tran stopped at the same point. At that moment the top plates were within 0.3 mV of balance and OA/OB were regenerating apart with a time constant of about 25 ps, while gear had let the step grow to 60 ps. Moving the staircase by 10 uV let the run pass, so this is a rare Newton failure and not a fault in the circuit. The named node is only where the solver stopped. comp_th's trans now take at most 50 ps a step (the same copy passes, at 1.6 times the steps); the reason is written beside the control block.
