@@ -15,8 +15,11 @@ XN2 out mid 0 0 sg13_lv_nmos w=2u l=0.13u ng=1
 .ends
 
 * PHASES AS CLKGEN MAKES THEM: P1 1-49.5 NS, P2 51-99.5 NS; 200 MHZ TEST CLOCK
-VP1 sp1 0 PULSE(0 {vdd} 1n 0.2n 0.2n 48.3n 100n)
-VP1B sp1b 0 PULSE({vdd} 0 1n 0.2n 0.2n 48.3n 100n)
+* P1 is already high at t = 0 (the first PHI1 begins before the bench does): with P1
+* and P2 both low the comparator's plates float, held only by leakage, and at ss_cold
+* the operating point found no solution (comp_th, ss_cold: op failed, timestep too small).
+VP1 sp1 0 PULSE({vdd} 0 49.5n 0.2n 0.2n 51.3n 100n)
+VP1B sp1b 0 PULSE(0 {vdd} 49.5n 0.2n 0.2n 51.3n 100n)
 VP2 sp2 0 PULSE(0 {vdd} 51n 0.2n 0.2n 48.3n 100n)
 VP2B sp2b 0 PULSE({vdd} 0 51n 0.2n 0.2n 48.3n 100n)
 VCK sck 0 PULSE(0 {vdd} 0.3n 0.2n 0.2n 2.3n 5n)
@@ -57,6 +60,10 @@ CCMP cmp 0 10f
 
 .control
 * scalars live in shell variables: each tran opens a new plot
+* Steps of at most 50 ps: near balance the StrongARM regenerates with a time constant
+* of about 25 ps (ff_hot); gear let its step grow to 60 ps inside such a decision and
+* Newton then failed (comp_th ff_hot: timestep too small at 556 ns; the reported node
+* xd1.mid only names where the solver stopped). 50 ps costs about 1.6x in run time.
 set thr_err = 0
 set thr_max = 0
 set thr_min = 1
@@ -67,7 +74,7 @@ foreach cmk 0.57 0.545 0.595
   alterparam v0 = 0.445
   alterparam dv = 3e-3
   reset
-  tran 0.5n 2100n
+  tran 0.5n 2100n 0 50p
   let vhalf = 0.5*v(vddd)[0]
   let tc = -1
   meas tran tc WHEN v(cmp)=$&vhalf RISE=1 TD=60n
@@ -82,7 +89,7 @@ foreach cmk 0.57 0.545 0.595
   alterparam v0 = $v0fs
   alterparam dv = 0.25e-3
   reset
-  tran 0.5n 2100n
+  tran 0.5n 2100n 0 50p
   let vhalf = 0.5*v(vddd)[0]
   let tf = -1
   meas tran tf WHEN v(cmp)=$&vhalf RISE=1 TD=60n
