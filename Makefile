@@ -3,7 +3,7 @@ CONFIG := signoff/hopra.toml
 CORNER ?= tt
 BENCH ?= stage
 
-.PHONY: setup tables demo sim test pending clean
+.PHONY: setup tables demo sim test pending results clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -19,6 +19,11 @@ sim:
 demo: setup
 	signoff sim $(CONFIG) stage --corner tt
 	$(PYTHON) docs/plot_stage.py build/signoff/hopra.sim.stage/spec/stage/tt docs/stage_tt.png
+
+# the README's results table, from the values.csv files that signoff sim/run left under build/
+LABEL ?= the runs under build/
+results:
+	$(PYTHON) docs/results.py "$(LABEL)" $$(find build -path '*/spec/values.csv' | sort)
 
 pending:
 	@echo "signoff/pending (open items):"
