@@ -27,4 +27,4 @@ A `meas` that finds nothing voids the run, and `v(a,b)` is not accepted by `meas
 The SC CMFB has no loop gain on the difference between the gate voltage that M9/M10 need and VBPREF, so the output CM error is that difference plus what the switches leave on Cc. VBPREF's replica still copied M9 at L = 0.5 um and 0.91 uA/um after M9/M10 moved to 80u/0.3u at 1.7 uA/um, and VBPREF sat 23-31 mV above the needed gate voltage at every corner (a DC deck that finds the VCMCTL giving zero output current with OP = ON = VCMO). On top of that, the refresh switches left their channel charge on Cr, and Cr = Cc/3 removed only a quarter of the error on Cc each period, so the error after PRE took many periods to settle (stage at tt, cm_err_mv 51.4; wake ended "output still moving"). The replica is now M9 at L = 0.3 um and the same density (11.7u, 21 uA against 137 uA), Cr equals Cc (both 0.2 pF, so the PHI2 load is unchanged), and the refresh switches are a quarter of their width. Stage cm_err_mv is now 2.8 at tt and 7.5 at ff_hot. The replica does not track the input pair's channel-length modulation (M1b drains at the mirror gate, M2a at the folding node), which moves M9's current by -9 % (ss_cold) to +10 % (ff_hot) against the replica; the width is set so that this spans about -7 to +12 mV over the corners.
 
 ## Wake-up at ff_hot took three amplification phases
-At ff_hot the first PHI2 end after PRE was 0.50 mV from the settled output against a 0.49 mV band, so wake_ns was 299.6 (wake, ff_hot; a copy of the deck at the worst release offset, 0.8 ns, gave 298.6). The output common mode started 12 mV low and the SC CMFB halved it each period; the CM error moves the differential output by about 0.04 of itself. Three things left the error on Cc when PRE ended, found by reading OP, ON, VCMCTL, VBPREF and the VCMO pin at the phase ends in that copy. The VCMCTL preset switch (12u/0.2u PMOS) left its channel charge on the floating VCMCTL node, about -6 mV on Cc; a 2u/0.2u switch alone brought the first error to 0.25 mV. With VCMCTL at VBPREF, 6 mV from the gate voltage M9/M10 need, the amplifier pushes about 20 uA through the output presets: OP/ON sat 5 mV below the VCMO pin and the pin 4 mV below 0.57 V behind the bench's 200 ohm, and both are left on Cc and Cr. Output presets of twice the width halve the first part; the first PHI2 end is now 0.20 mV from the settled value (ratio about 0.5 a period as before). Tried and not kept: Cr = 2 Cc and 3 Cc gave 0.40 and 0.36 mV with the old presets, and Cr = 3 Cc gave 0.18 mV with the new ones, for up to 0.8 pF more PHI2 load, which was not worth it. The pin sag remains: it follows the replica's miss and is removed only by the CMFB's periods.
+At ff_hot the first PHI2 end after PRE was 0.50 mV from the settled output against a 0.49 mV band, so wake_ns was 299.6 (wake, ff_hot; a copy of the deck at the worst release offset, 0.8 ns, gave 298.6). The output common mode started 12 mV low and the SC CMFB halved it each period; the CM error moves the differential output by about 0.04 of itself. Three things left the error on Cc when PRE ended, found by reading OP, ON, VCMCTL, VBPREF and the VCMO pin at the phase ends in that copy. The VCMCTL preset switch (12u/0.2u PMOS) left its channel charge on the floating VCMCTL node, about -6 mV on Cc; a 2u/0.2u switch alone brought the first error to 0.25 mV. With VCMCTL at VBPREF, 6 mV from the gate voltage M9/M10 need, the amplifier pushes about 20 uA through the output presets: OP/ON sat 5 mV below the VCMO pin and the pin 4 mV below 0.57 V behind the bench's 200 ohm, and both are left on Cc and Cr. Output presets of twice the width halve the first part (OP/ON now 2.4 mV below the pin); the first PHI2 end is now 0.20 mV from the settled value (ratio about 0.5 a period as before). On the whole wake bench at ff_hot, the first PHI2 end after PRE is within the band at every release offset (at most 0.30 mV, at 98.9 ns), and wake_ns is 199.5 at ff_hot and tt. That figure is set by the offset at 99.9 ns, where PRE lasts to the end of the second PHI1, not by the CMFB. Tried and not kept: Cr = 2 Cc and 3 Cc gave 0.40 and 0.36 mV with the old presets, and Cr = 3 Cc gave 0.18 mV with the new ones, for up to 0.8 pF more PHI2 load, which was not worth it. The pin sag remains: it follows the replica's miss and is removed only by the CMFB's periods.
