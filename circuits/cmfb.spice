@@ -39,13 +39,13 @@ XMT2BP RB2 P2B VCMCTL VDDA sg13_lv_pmos w=4u l=0.2u ng=1
 * and the VCMO pin; what drops across them is left on Cc when PRE ends. The output
 * switches are wide for that reason; their own channel charge lands on OP/ON, which
 * the amplifier drives, so it does not reach Cc.
-XMPON OP PRE VCMO VSS sg13_lv_nmos w=12u l=0.5u ng=2         ; 0.6 kohm at ss_cold; halves the drop that the CM current leaves on Cc
+XMPON OP PRE VCMO VSS sg13_lv_nmos w=12u l=0.5u ng=2         ; about 0.6 kohm at ss_cold (twice the old 6u); halves the drop the CM current leaves on Cc
 XMPOP OP PREB VCMO VDDA sg13_lv_pmos w=24u l=0.2u ng=4
 XMPNN ON PRE VCMO VSS sg13_lv_nmos w=12u l=0.5u ng=2
 XMPNP ON PREB VCMO VDDA sg13_lv_pmos w=24u l=0.2u ng=4
 * VCMCTL floats after PRE, so every charge its switch leaves there stays on Cc: at
 * 12u/0.2u the PMOS left about -6 mV on Cc when PRE ended. It only has to follow
-* VBPREF as the bias wakes (about 5 ns on 0.8 pF at ff_hot), so it is small.
+* VBPREF as the bias wakes (lag read in wake at ff_hot: a few ns on 0.8 pF), so it is small.
 XMPCN VCMCTL PRE VBPREF VSS sg13_lv_nmos w=1u l=0.5u ng=1    ; nearly off at 0.85 V; kept small, its charge also lands on VCMCTL
 XMPCP VCMCTL PREB VBPREF VDDA sg13_lv_pmos w=2u l=0.2u ng=1  ; within 1 mV of VBPREF 50 ns after release (wake, ff_hot)
 
