@@ -37,3 +37,6 @@ With the clock fixed, comp_th still read 470.6 mV at tt and 471-472 mV at the ot
 
 ## comp_th stopped inside a near-balanced decision
 Before any change here, comp_th at ss_cold had stopped at 586 ns ("timestep too small, trouble with node xd1.mid", the lead's run). With the changes above, ff_hot stopped the same way at 556 ns, in the fine staircase at output CM 0.57 V. That run's decision had already been found, but the row counted no value. A copy of that single tran stopped at the same point. At that moment the top plates were within 0.3 mV of balance and OA/OB were regenerating apart with a time constant of about 25 ps, while gear had let the step grow to 60 ps. Moving the staircase by 10 uV let the run pass, so this is a rare Newton failure and not a fault in the circuit. The named node is only where the solver stopped. comp_th's trans now take at most 50 ps a step (the same copy passes, at 1.6 times the steps); the reason is written beside the control block.
+
+## Wake-up at ff_hot took three amplification phases
+At ff_hot the first PHI2 end after PRE was 0.50 mV from the settled output against a 0.49 mV band, so wake_ns was 299.6 (wake, ff_hot; a copy of the deck at the worst release offset, 0.8 ns, gave 298.6). The output common mode started 12 mV low and the SC CMFB halved it each period; the CM error moves the differential output by about 0.04 of itself. Three things left the error on Cc when PRE ended, found by reading OP, ON, VCMCTL, VBPREF and the VCMO pin at the phase ends in that copy. The VCMCTL preset switch (12u/0.2u PMOS) left its channel charge on the floating VCMCTL node, about -6 mV on Cc; a 2u/0.2u switch alone brought the first error to 0.25 mV. With VCMCTL at VBPREF, 6 mV from the gate voltage M9/M10 need, the amplifier pushes about 20 uA through the output presets: OP/ON sat 5 mV below the VCMO pin and the pin 4 mV below 0.57 V behind the bench's 200 ohm, and both are left on Cc and Cr. Output presets of twice the width halve the first part (OP/ON now 2.4 mV below the pin); the first PHI2 end is now 0.20 mV from the settled value (ratio about 0.5 a period as before). On the whole wake bench at ff_hot, the first PHI2 end after PRE is within the band at every release offset (at most 0.30 mV, at 98.9 ns), and wake_ns is 199.5 at ff_hot and tt. That figure is set by the offset at 99.9 ns, where PRE lasts to the end of the second PHI1, not by the CMFB. Tried and not kept: Cr = 2 Cc and 3 Cc gave 0.40 and 0.36 mV with the old presets, and Cr = 3 Cc gave 0.18 mV with the new ones, for up to 0.8 pF more PHI2 load, which was not worth it. The pin sag remains: it follows the replica's miss and is removed only by the CMFB's periods.
