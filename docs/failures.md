@@ -40,3 +40,6 @@ Before any change here, comp_th at ss_cold had stopped at 586 ns ("timestep too 
 
 ## Wake-up at ff_hot took three amplification phases
 At ff_hot the first PHI2 end after PRE was 0.50 mV from the settled output against a 0.49 mV band, so wake_ns was 299.6 (wake, ff_hot; a copy of the deck at the worst release offset, 0.8 ns, gave 298.6). The output common mode started 12 mV low and the SC CMFB halved it each period; the CM error moves the differential output by about 0.04 of itself. Three things left the error on Cc when PRE ended, found by reading OP, ON, VCMCTL, VBPREF and the VCMO pin at the phase ends in that copy. The VCMCTL preset switch (12u/0.2u PMOS) left its channel charge on the floating VCMCTL node, about -6 mV on Cc; a 2u/0.2u switch alone brought the first error to 0.25 mV. With VCMCTL at VBPREF, 6 mV from the gate voltage M9/M10 need, the amplifier pushes about 20 uA through the output presets: OP/ON sat 5 mV below the VCMO pin and the pin 4 mV below 0.57 V behind the bench's 200 ohm, and both are left on Cc and Cr. Output presets of twice the width halve the first part (OP/ON now 2.4 mV below the pin); the first PHI2 end is now 0.20 mV from the settled value (ratio about 0.5 a period as before). On the whole wake bench at ff_hot, the first PHI2 end after PRE is within the band at every release offset (at most 0.30 mV, at 98.9 ns), and wake_ns is 199.5 at ff_hot and tt. That figure is set by the offset at 99.9 ns, where PRE lasts to the end of the second PHI1, not by the CMFB. Tried and not kept: Cr = 2 Cc and 3 Cc gave 0.40 and 0.36 mV with the old presets, and Cr = 3 Cc gave 0.18 mV with the new ones, for up to 0.8 pF more PHI2 load, which was not worth it. The pin sag remains: it follows the replica's miss and is removed only by the CMFB's periods.
+
+## Gain at ss_hot: attempt 1 (not in the tree)
+gain_cm read 53.6 dB and gain_swing 42.2 dB at ss_hot (rows 55 and 50; gain bench, schematic). A DC deck of amp and bias with the outputs held at 0.31/0.81 V showed both cascodes crushed at the swing ends: on the low side M3A's and M5's vdsat (0.18 + 0.16 V) exceed the room and leave M5 0.08 V (gm/gds 1.9); on the high side M8 keeps 0.11 V (gm/gds 4.2). At common mode the NMOS side alone sets the gain (about 100 kohm against 900 kohm above). Attempt 1, on a separate branch: input pair doubled to 144u (gm/ID 21), mirrors 27u/0.4u, M5/M6 240u/2u, M7/M8 288u, M9/M10 160u, mirror cascodes XM11/XM12 88u/1u, and every bias replica scaled with its device. It gave gain_cm 55.9 dB and gain_swing 50.9 dB at ss_hot (gain bench), but cost the loop most of its margin (pm 67.1 deg and fp3_ratio 4.70 at ss_hot, from 82-84 deg and 6.7) and, on the version before the last, raised the stage's CM error to 17.5 mV at tt and 22.5 mV at ss_cold (limit 25), probably from M9/M10's doubled gate capacitance on VCMCTL. Its stage, loop at tt and ss_cold, cmloop, settle, pd, power and offset figures were not run on its last version, so it was not merged into this cut; both rows stay in signoff/pending. Two failures met on the way: a mirror at 34u/0.5u left the loop bench at ss_cold without an operating point, and mirror cascodes at M5's 2 um length put 2 pF inside the diode loop (fp3_ratio 2.38 at ss_hot); the mirror cascodes need only M5's gate-source voltage, not its length.
