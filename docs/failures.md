@@ -43,3 +43,6 @@ At ff_hot the first PHI2 end after PRE was 0.50 mV from the settled output again
 
 ## Gain at ss_hot: attempt 1 (not in the tree)
 gain_cm read 53.6 dB and gain_swing 42.2 dB at ss_hot (rows 55 and 50; gain bench, schematic). A DC deck of amp and bias with the outputs held at 0.31/0.81 V showed both cascodes crushed at the swing ends: on the low side M3A's and M5's vdsat (0.18 + 0.16 V) exceed the room and leave M5 0.08 V (gm/gds 1.9); on the high side M8 keeps 0.11 V (gm/gds 4.2). At common mode the NMOS side alone sets the gain (about 100 kohm against 900 kohm above). Attempt 1, on a separate branch: input pair doubled to 144u (gm/ID 21), mirrors 27u/0.4u, M5/M6 240u/2u, M7/M8 288u, M9/M10 160u, mirror cascodes XM11/XM12 88u/1u, and every bias replica scaled with its device. It gave gain_cm 55.9 dB and gain_swing 50.9 dB at ss_hot (gain bench), but cost the loop most of its margin (pm 67.1 deg and fp3_ratio 4.70 at ss_hot, from 82-84 deg and 6.7) and, on the version before the last, raised the stage's CM error to 17.5 mV at tt and 22.5 mV at ss_cold (limit 25), probably from M9/M10's doubled gate capacitance on VCMCTL. Its stage, loop at tt and ss_cold, cmloop, settle, pd, power and offset figures were not run on its last version, so it was not merged into this cut; both rows stay in signoff/pending. Two failures met on the way: a mirror at 34u/0.5u left the loop bench at ss_cold without an operating point, and mirror cascodes at M5's 2 um length put 2 pF inside the diode loop (fp3_ratio 2.38 at ss_hot); the mirror cascodes need only M5's gate-source voltage, not its length.
+
+## loop and cmloop found no operating point at ss_cold
+After the comparator's delayed clock enable and the CMFB's new preset switches were merged, the loop and cmloop benches at ss_cold stopped at the first time point ("Timestep too small; initial timepoint: trouble with node xdphi1.m", a bench driver's inner node; `signoff sim ... loop --corner ss_cold`), while the stage and wake benches at ss_cold ran. In PD the comparator's capacitor plates and the amplifier's inputs have no DC path, which leaves the operating point to gmin. Both decks now set rshunt = 1e12 ohm: with 1.5 pF that is a 1.5 s time constant, so the charge-defined PHI2 state that these benches rely on (R11) is unchanged over their microseconds. Both then ran at ss_cold: pm 83.8 deg, fp3_ratio 6.67, cm_pm 77.7 deg.

@@ -6,10 +6,10 @@ The plan was reviewed before any circuit existed. Each finding below has the tes
 
 | Tag | Failing case | Fix | Test or run | State |
 |---|---|---|---|---|
-| R1 | CMFB preset from a PMOS line that is off in PD; the output CM needs 0.6-1.7 us to recover | VCMCTL belongs to the CMFB; PRE holds the sampling configuration until the end of the first complete PHI1; presets from live lines | wake bench (phases after each PHI edge, worst refined to 1 ns), stage bench PD cycle, function_cm row | shown: wake 199.5 ns tt, 200.5 ss_hot, 200.5 ss_cold; measured and missed at ff_hot, 299.6 ns (pending); function_cm worst 15.4 mV (ss_cold), met at all four corners |
-| R2 | Parked PMOS lines fight live NMOS sinks in PD (30-500 uA) | Each PMOS branch cut at its NMOS sink first, then parked at VDDA | pd bench, share of each block | shown: pd at ff_hot, bias share 4.6 nA of 156 nA |
-| R3 | Clocks running in PD toggle the first VDDA stage | Every clock input blocked by PDI at its first VDDA gate, TCLK also by TEST_EN | pd bench with PHI1, PHI2 and TCLK running | shown: pd at ff_hot with PHI1, PHI2 and TCLK running, 156 nA (limit 200); clkgen share 91.7 nA, over the architecture's 25 nA budget |
-| R4 | Wide long-L devices off only by VGS = 0 leak 0.2-2 uA | Minimum-L headers; two off devices in series or one narrow minimum-L device in every path | tables/leakage.csv, pd bench per block | shown: tables/leakage.csv; pd shares at ff_hot: clkgen 91.7, core 44.3, comp 9.2, scnet 6.5, bias 4.6 nA |
+| R1 | CMFB preset from a PMOS line that is off in PD; the output CM needs 0.6-1.7 us to recover | VCMCTL belongs to the CMFB; PRE holds the sampling configuration until the end of the first complete PHI1; presets from live lines | wake bench (phases after each PHI edge, worst refined to 1 ns), stage bench PD cycle, function_cm row | shown: wake 199.5 ns tt, 200.5 ss_hot, 200.5 ss_cold, 199.5 ff_hot (ff_hot was 299.6 ns before the CMFB's preset switches were resized); function_cm worst 14.1 mV (ss_cold), met at all four corners |
+| R2 | Parked PMOS lines fight live NMOS sinks in PD (30-500 uA) | Each PMOS branch cut at its NMOS sink first, then parked at VDDA | pd bench, share of each block | shown: pd at ff_hot, bias share 3.5 nA of 157.2 nA |
+| R3 | Clocks running in PD toggle the first VDDA stage | Every clock input blocked by PDI at its first VDDA gate, TCLK also by TEST_EN | pd bench with PHI1, PHI2 and TCLK running | shown: pd at ff_hot with PHI1, PHI2 and TCLK running, 157.2 nA (limit 200); clkgen share 92.7 nA, over the architecture's 25 nA budget |
+| R4 | Wide long-L devices off only by VGS = 0 leak 0.2-2 uA | Minimum-L headers; two off devices in series or one narrow minimum-L device in every path | tables/leakage.csv, pd bench per block | shown: tables/leakage.csv; pd shares at ff_hot: clkgen 92.7, core 44.5, comp 9.9, scnet 6.5, bias 3.5 nA |
 | R5 | Single-ended threshold leaves 12.5 mV against offset and CM error | Differential threshold, CM-free; precheck in the sequencer | comp_th bench (threshold and CM spread); testmode bench and precheck in a later part | shown: comp_th threshold error 1.4 mV tt, 0.6 ss_hot, 1.4 ss_cold, 0.9 ff_hot, CM spread at most 1 mV (own row comp_threshold, at most 10 mV); testmode and precheck in a later part |
 | R6 | Asynchronous PD release spreads the count over a PHI period | Sequencer releases PD a fixed number of cycles after a synchronised P1S edge | testmode bench swept over the TCLK-PHI offset, in a later part | later part (sequencer) |
 | R7 | Mirror pole against offset | Mirrors near L = 0.2 um, gate node <= 0.1 pF | loop bench fp3_ratio, offset bench | shown: fp3_ratio 6.0-7.1 at the four corners (at least 3); offset sigma 2.34 mV over 40 samples at tt (at most 4) |
@@ -28,7 +28,7 @@ The second review was written by reading the plan and the specification; nothing
 |---|---|---|---|---|
 | 1 | A two-pair StrongARM balances only for small inputs; at full swing its threshold sits near 0.68 V, not 2 (VTEST - VCMO) = 0.475 V, so good parts would fail the precheck | fixed: the comparator subtracts VTEST - VCMO on cap_cmim capacitors refreshed in PHI1 and decides with one input pair, used in PHI2 only | comp_th bench (threshold at output CM 0.52, 0.57, 0.62 V), own row comp_threshold | fixed and measured: comp_th threshold error 0.6-1.4 mV at the four corners (was 20.4 mV at ss_hot before the comparator's clock waited for its plates to settle) |
 | 2 | A CMP = 1 left by the last test survives a power-down, so a stage that never woke could pass | the latch half is fixed: PDI clears the CMP latch (own row comp_pd_reset on the comp_run bench, and the planted fault comp_latch_reset_unwired); the sequencer half (count only from CMP low; PD_SEQ replaces PD while TEST_EN is high) is not built yet and stands in signoff/pending under sequencer | comp_run bench | latch: comp_pd_reset met at the four corners (CMP under 7 uV after PDI); the planted fault fails it; sequencer half not built yet |
-| 3 | With VDDD below VDDA the first VDDA gate that takes PD is half on, and the pd row ran only at VDDD = 1.32 V | fixed: PD and PD_SEQ enter VDDA through cross-coupled level shifters; the pd bench runs again at VDDD = 1.08 V and prints the larger current | pd bench at ff_hot (both VDDD runs printed), clkgen_ls bench | fixed: pd at ff_hot prints 156.4 nA at VDDD = 1.32 V and at 1.08 V, and reports the larger |
-| 4 | The output held through PHI1 moves by tens of mV when S7 opens, and no row read it | fixed: S7 opens before S5 and the CMFB's P2 switches, P2HB is aligned with P2H and the S7 dummies turn on after S7 is off; the stage bench prints hold_err_mv, held to 10 mV by the own row hold | stage bench, row hold | measured, met at the four corners after S7 opens before S5 and P2HB was aligned with P2H: hold_err 6.6 mV tt, 5.1 ss_hot, 8.1 ss_cold, 5.2 ff_hot (at most 10) |
+| 3 | With VDDD below VDDA the first VDDA gate that takes PD is half on, and the pd row ran only at VDDD = 1.32 V | fixed: PD and PD_SEQ enter VDDA through cross-coupled level shifters; the pd bench runs again at VDDD = 1.08 V and prints the larger current | pd bench at ff_hot (both VDDD runs printed), clkgen_ls bench | fixed: pd at ff_hot prints 157.16 nA at VDDD = 1.32 V and 157.19 nA at 1.08 V, and reports the larger |
+| 4 | The output held through PHI1 moves by tens of mV when S7 opens, and no row read it | fixed: S7 opens before S5 and the CMFB's P2 switches, P2HB is aligned with P2H and the S7 dummies turn on after S7 is off; the stage bench prints hold_err_mv, held to 10 mV by the own row hold | stage bench, row hold | measured: after S7 was made to open before S5 and P2HB aligned with P2H, hold_err read 6.6 mV tt, 5.1 ss_hot, 8.1 ss_cold, 5.2 ff_hot; after the later CMFB preset and comparator changes 8.8 tt, 7.1 ss_hot, 10.2 ss_cold (missed, in signoff/pending), 7.7 ff_hot (at most 10) |
 | 5 | The switch resistances allowed in R8 leave about 9 mV of the previous sample after a full-scale reversal | fixed: S2 <= 1 kohm and S4 <= 2 kohm at ss_cold (own rows ron_s2, ron_s4), and the stage bench alternates -0.25 and +0.25 V on successive samples | scnet_ron bench, stage bench | fixed: scnet_ron at ss_cold S2 641 ohm, S4 1243 ohm (worst over corners S2 899 ohm at ss_hot); stage max_err 3.5-6.2 mV over the four corners with the reversals |
 | 6 | The precheck may read CMP in the dip at the start of PHI2 and reject a good part | not built yet: the rule (read CMP at a fixed cycle near the end of PHI2, timed from the synchronised P1S edge) stands in the sequencer's entry of signoff/pending | testmode bench, in a later part | not built yet |
