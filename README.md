@@ -72,7 +72,7 @@ Both commands do their own set-up on a fresh machine.
 
 While designing, `make sim BENCH=settle CORNER=ss_hot` runs one bench at one corner, `make tables` regenerates the gm/ID tables, and `make results LABEL=...` rewrites the results table from the values.csv files under build/.
 
-CI_TIME_LINE
+CI's wall time (design review R12) is printed by .ci/run at its end as 'ci: make test took N s'; the figure of the last whole run stands here: not recorded yet.
 
 ## Layout of the project
 
