@@ -5,7 +5,12 @@ XCLK PHI1 PHI2 PD PD_SEQ SWAP_IN TEST_EN TCLK P1 P1B P1D P1DB P2 P2B P2H P2HB PR
 XBIAS IREF VBPT VCN VCP VBPREF PDI PDIB VDDA VSS hopra_bias
 XCORE XP XN OP ON VCMO VBPT VCN VCP VBPREF P1 P1B P2 P2B PRE PREB PDI VDDA VSS hopra_core
 XSC VINP VINN XP XN OP ON VOUTP VOUTN VCMI VCMO P1 P1B P1D P1DB P2 P2B P2H P2HB SWAP SWAPB VDDA VSS hopra_scnet
-XCMP VOUTP VOUTN VTEST VCMO P1 P1B P2 P2B CKC CKCB PDI CMP VDDA VDDD VSS hopra_comp
+* The comparator reads the amplifier's outputs inside S7, not the pins: its P2 bottom
+* switches open after S7 (clkgen holds P2 until P2H falls), so their channel charge
+* lands on OP/ON, which S6 resets in P1, and not on the held pins. In P2 the 85 ohm
+* S7 joins the two, so the comparator sees the same voltage and the amplifier the
+* same load.
+XCMP OP ON VTEST VCMO P1 P1B P2 P2B CKC CKCB PDI CMP VDDA VDDD VSS hopra_comp
 
 * PHASE LINES
 * P1, P2 and bars run from clkgen along scnet, core and comp.

@@ -4,9 +4,9 @@ HOPRA is a duty-cycled, fully differential switched-capacitor gain-of-two stage 
 
 ```
  VINP/VINN -1k-> [scnet: SWAP S1..S6 Cs Cf] ==XP/XN==> [core: amp (RFC) + cmfb (SC)] =OP/ON=> [S7 hold] => VOUTP/VOUTN (1 pF each)
-                        ^ P1 P1D P2 PRE (+bars)          ^ VBPT VCN VCP VBPREF                      |
- PHI1/PHI2 -> [clkgen: PD-gated inputs, phases, PRE, P1S]                                          +-> [comp: SC front end, StrongARM, SR] -> CMP
- PD, PD_SEQ -> [clkgen: level shifters, PDI = PD or PD_SEQ] -> PDI/PDIB to every block                   ^ VTEST, VCMO   ^ CKC
+                        ^ P1 P1D P2 PRE (+bars)          ^ VBPT VCN VCP VBPREF          |
+ PHI1/PHI2 -> [clkgen: PD-gated inputs, phases, PRE, P1S]                               +-> [comp: SC front end, StrongARM, SR] -> CMP
+ PD, PD_SEQ -> [clkgen: level shifters, PDI = PD or PD_SEQ] -> PDI/PDIB to every block        ^ VTEST, VCMO   ^ CKC
  IREF 10 uA -> [bias: IREF tree, cascode lines, PD cut and park]
  TCLK, TEST_EN, LIMIT[7:0], CMP, P1S --> [seq (not built yet)] --> PD_SEQ, SWAP, COUNT[7:0], PASS, DONE, THFAIL
 ```

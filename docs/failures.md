@@ -46,3 +46,6 @@ gain_cm read 53.6 dB and gain_swing 42.2 dB at ss_hot (rows 55 and 50; gain benc
 
 ## loop and cmloop found no operating point at ss_cold
 After the comparator's delayed clock enable and the CMFB's new preset switches were merged, the loop and cmloop benches at ss_cold stopped at the first time point ("Timestep too small; initial timepoint: trouble with node xdphi1.m", a bench driver's inner node; `signoff sim ... loop --corner ss_cold`), while the stage and wake benches at ss_cold ran. In PD the comparator's capacitor plates and the amplifier's inputs have no DC path, which leaves the operating point to gmin. Both decks now set rshunt = 1e12 ohm: with 1.5 pF that is a 1.5 s time constant, so the charge-defined PHI2 state that these benches rely on (R11) is unchanged over their microseconds. Both then ran at ss_cold: pm 83.8 deg, fp3_ratio 6.67, cm_pm 77.7 deg.
+
+## Held output moved by the comparator's switches
+After the comparator's corner fixes (among them XMA2P widened to 8 um) and the CMFB's preset changes were merged, the stage's held change at ss_cold rose from 8.1 to 10.2 mV (own row hold, at most 10; `signoff sim signoff/hopra.toml stage --corner ss_cold`, schematic). Its samples showed a held change that grew with the output's magnitude (10.0 mV at +0.496 V, 5.6 mV at -0.496 V, 1.9 mV at +0.1 V), so a gain term of about 1.6 % plus about 2 mV of offset. The comparator read the pins: its P2 bottom switches (XMA2N/P, XMC2N/P) open when P2 falls, which clkgen holds until after S7 opens, so their channel charge landed on the held 1 pF pins, the PMOS half on the high pin and the NMOS half on the low one. The comparator now reads OP/ON inside S7 (circuits/hopra.spice): in P2 the 85 ohm S7 joins them, so it sees the same voltage and the amplifier the same load, and its charge goes to OP/ON, which S6 resets in P1. The held change at ss_cold fell to 5.0 mV (same bench and corner); at tt, ss_hot and ff_hot it reads 1.7, 2.2 and 4.8 mV (was 8.8, 7.1 and 7.7), and the stage's error and CM error at the four corners are unchanged within 0.1 mV.
