@@ -46,6 +46,18 @@ XMSR1 SR VCN SXR VSS sg13_lv_nmos w=18.4u l=1u ng=4          ; 2 x IREF pair
 XMSR2 SXR VCN VSS VSS sg13_lv_nmos w=3.4u l=2u ng=1
 XMPR VBPREF PKB VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1
 
+* VCN CHARGE BALANCE AT RELEASE
+* When PDI falls, the cut devices join the three sinks' drains (at 0 V in PD) to the
+* parked lines. The sinks leave deep triode for saturation and return their channel
+* and gate-drain charge to VCN, which rose by 120-190 mV and decayed through the IREF
+* diode with a 10-12 ns time constant; VCP, the most sensitive line, followed at -1.5
+* times (bias_wake, schematic: 47.6 ns at ss_hot; 13.7 ns in a debug copy whose sinks'
+* gates were held at VCN's value).
+* This MOS capacitor takes that charge back: its source and drain are on PDI, so its
+* channel forms as PDI falls and draws charge from VCN. It carries no DC current and in
+* PD its channel is off (VGS = VCN - VDDA < 0).
+XMQ PDI VCN PDI VSS sg13_lv_nmos w=32u l=1u ng=2             ; sinks' L, so its charge tracks theirs over corners; at VGS = VCN it holds about 2 fC/um2 (gm/ID table, L = 1 um, tt: Cgg 7.3 fF/um, VGS - VT 0.27 V), 64 fC; trimmed 28/32/36 um in bias_wake at four corners, best 30-34
+
 * PARK DRIVE
 * Falls slowly after PDI rises, so the sinks are cut before the lines are parked; rises
 * fast when PDI falls, to release the lines at once.

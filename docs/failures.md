@@ -46,3 +46,10 @@ gain_cm read 53.6 dB and gain_swing 42.2 dB at ss_hot (rows 55 and 50; gain benc
 
 ## loop and cmloop found no operating point at ss_cold
 After the comparator's delayed clock enable and the CMFB's new preset switches were merged, the loop and cmloop benches at ss_cold stopped at the first time point ("Timestep too small; initial timepoint: trouble with node xdphi1.m", a bench driver's inner node; `signoff sim ... loop --corner ss_cold`), while the stage and wake benches at ss_cold ran. In PD the comparator's capacitor plates and the amplifier's inputs have no DC path, which leaves the operating point to gmin. Both decks now set rshunt = 1e12 ohm: with 1.5 pF that is a 1.5 s time constant, so the charge-defined PHI2 state that these benches rely on (R11) is unchanged over their microseconds. Both then ran at ss_cold: pm 83.8 deg, fp3_ratio 6.67, cm_pm 77.7 deg.
+
+## Bias wake-up at ss_hot
+bias_wake read 47.6 ns at ss_hot against the architecture's 45 ns (tt 33.8, ss_cold 29.8, ff_hot 40.8; bias_wake bench, schematic), with VCP the last line back within 5 mV. The node waveforms of a copy of that deck showed that neither VCP's slew from VDDA nor the small-signal tail through XM7C and XM9C set the time. VCP was back near its value 5 ns after PDI fell, then undershot by 64 mV and returned with a 10-12 ns time constant. Every line returned with that same time constant, and so did VCN, the line that stays live in PD. When PDI falls, the cut devices join the three sinks' drains, at 0 V in PD, to the parked lines. The sinks leave deep triode, and their channel and gate-drain charge goes back onto VCN. VCN rose by 144 mV at ss_hot (121 to 192 mV over the corners) and decayed only through the IREF diode. The extra sink current then pulled VCP below its value, by about 1.5 times VCN's error. With the sinks' gates held at VCN's value in a debug copy, the whole block was back within 5 mV in 13.7 ns at ss_hot, so the slew and the VCP generator's own tail are well inside the budget.
+
+The fix is XMQ in circuits/bias.spice, an NMOS capacitor (32u/1u) with its gate on VCN and its source and drain on PDI. As PDI falls, its channel forms and takes back from VCN the charge that the sinks return. It is at the sinks' length so that its charge tracks theirs over corners. It carries no DC current, and in PD its channel is off. It was trimmed at 28, 32 and 36 um in copies of the bias_wake deck at all four corners. The best width was 30 to 34 um, and at 32 um VCN's first excursion is within 12 mV at every corner. Nothing else changed: the parking, the release path and the VCP generator are as before.
+
+After the fix, bias_wake reads 12.4 ns at tt, 13.4 at ss_hot, 15.3 at ss_cold and 10.0 at ff_hot (bias_wake bench, schematic). The line values match the old ones to within 0.02 mV at each corner, and bias_ion_ua is unchanged (51.6 uA at tt). The pd bench at ff_hot reads 157.3 nA, with the bias block's share at 3.50 nA, the same as before. XMQ adds about 0.23 pF to VCN (7.3 fF/um2, gm/ID table) and its gate charge to PDI's falling edge. On the whole stage (schematic) the figures are as follows. wake reads 200.5 ns at ss_hot (worst release offset 98.9 ns) and 199.5 ns at ff_hot (99.9 ns); both are still set by the phase grid, not by the bias. stage at tt reads max_err_mv 4.26, cm_err_mv 4.66 and hold_err_mv 8.65. power at tt reads 0.802 mW. Not run after the fix: wake at tt and ss_cold, stage at the other corners, and every other bench. The sweep covered this sizing only; if the sinks or the IREF pair change, XMQ should be trimmed again with the same deck.
