@@ -5,45 +5,49 @@
 * outputs land on the opposite folding node.
 
 * TAIL
-XMH0 HS0 PDI VDDA VDDA sg13_lv_pmos w=40u l=0.13u ng=8       ; 15 mV at 300 uA, off in PD in series with M0
-XM0 TAIL VBPT HS0 VDDA sg13_lv_pmos w=176u l=0.5u ng=16      ; I_T 300 uA at 1.7 uA/um, gm/ID 12 (table, L = 0.5 um)
+XMH0 HS0 PDI VDDA VDDA sg13_lv_pmos w=26u l=0.13u ng=5       ; 15 mV at 190 uA, off in PD in series with M0
+XM0 TAIL VBPT HS0 VDDA sg13_lv_pmos w=104u l=0.5u ng=8       ; I_T 190 uA at 1.8 uA/um, gm/ID 12 (table, L = 0.5 um)
 
 * INPUT HALVES
 * Bulk on the common source, so the four halves share one well.
-XM1A FB XP TAIL TAIL sg13_lv_pmos w=72u l=0.2u ng=12         ; I_T/4 at 1.04 uA/um, gm/ID 18 (table, L = 0.2 um)
-XM1B G3 XP TAIL TAIL sg13_lv_pmos w=72u l=0.2u ng=12
-XM2A FA XN TAIL TAIL sg13_lv_pmos w=72u l=0.2u ng=12
-XM2B G4 XN TAIL TAIL sg13_lv_pmos w=72u l=0.2u ng=12
+XM1A FB XP TAIL TAIL sg13_lv_pmos w=144u l=0.2u ng=24        ; I_T/4 at 0.34 uA/um, gm/ID 23 (tables/gmid_pmos_tt.csv, L = 0.2 um)
+XM1B G3 XP TAIL TAIL sg13_lv_pmos w=144u l=0.2u ng=24
+XM2A FA XN TAIL TAIL sg13_lv_pmos w=144u l=0.2u ng=24
+XM2B G4 XN TAIL TAIL sg13_lv_pmos w=144u l=0.2u ng=24
 
 * MIRROR A, 1:3 INTO FA
-XM11 G3 VCN D3B VSS sg13_lv_nmos w=60u l=1u ng=6             ; M5 density at half its current, so D3B sits at FA
-XM3B D3B G3 VSS VSS sg13_lv_nmos w=10u l=0.3u ng=2           ; 7.1 uA/um, gm/ID 13 (table, L = 0.3 um), gate node 0.1 pF
-XM3A1 FA G3 VSS VSS sg13_lv_nmos w=10u l=0.3u ng=2
-XM3A2 FA G3 VSS VSS sg13_lv_nmos w=10u l=0.3u ng=2
-XM3A3 FA G3 VSS VSS sg13_lv_nmos w=10u l=0.3u ng=2
+XM11 G3 VCN D3B VSS sg13_lv_nmos w=120u l=1u ng=12           ; M5's VGS at half its current (0.37 uA/um, VGS 0.24 V, tables/gmid_nmos_tt.csv, L = 1 um), so D3B sits at FA
+XM3B D3B G3 VSS VSS sg13_lv_nmos w=8u l=0.4u ng=2            ; 5.6 uA/um, gm/ID 13 (tables/gmid_nmos_tt.csv, between L = 0.3 and 0.5 um), gate node 0.1 pF
+XM3A1 FA G3 VSS VSS sg13_lv_nmos w=8u l=0.4u ng=2
+XM3A2 FA G3 VSS VSS sg13_lv_nmos w=8u l=0.4u ng=2
+XM3A3 FA G3 VSS VSS sg13_lv_nmos w=8u l=0.4u ng=2
 
 * MIRROR B, 1:3 INTO FB
-XM12 G4 VCN D4B VSS sg13_lv_nmos w=60u l=1u ng=6
-XM4B D4B G4 VSS VSS sg13_lv_nmos w=10u l=0.3u ng=2
-XM4A1 FB G4 VSS VSS sg13_lv_nmos w=10u l=0.3u ng=2
-XM4A2 FB G4 VSS VSS sg13_lv_nmos w=10u l=0.3u ng=2
-XM4A3 FB G4 VSS VSS sg13_lv_nmos w=10u l=0.3u ng=2
+XM12 G4 VCN D4B VSS sg13_lv_nmos w=120u l=1u ng=12
+XM4B D4B G4 VSS VSS sg13_lv_nmos w=8u l=0.4u ng=2
+XM4A1 FB G4 VSS VSS sg13_lv_nmos w=8u l=0.4u ng=2
+XM4A2 FB G4 VSS VSS sg13_lv_nmos w=8u l=0.4u ng=2
+XM4A3 FB G4 VSS VSS sg13_lv_nmos w=8u l=0.4u ng=2
 
 * NMOS CASCODES
-* L = 1 um: the mirror outputs leave about 4 kohm on each folding node, so the
-* cascode's own gain sets the DC gain.
-XM5 ON VCN FA VSS sg13_lv_nmos w=120u l=1u ng=12             ; 150 uA at 1.25 uA/um, gm/ID 17, gm/gds 24 (table, L = 1 um)
-XM6 OP VCN FB VSS sg13_lv_nmos w=120u l=1u ng=12
+* The mirror outputs leave about 6 kohm on each folding node, so the cascode's own
+* gain sets the DC gain. At ss_hot the low output end (0.30 V) must hold M3A and M5
+* together: VCN puts FA at 0.20 V (0.17 V at tt), and both run at low density, so
+* each sits near the edge of saturation there instead of deep in triode.
+* L = 1.5 um: its gate capacitance sits on FA, and at 2 um it cost the loop most of
+* its phase margin (docs/failures.md).
+XM5 ON VCN FA VSS sg13_lv_nmos w=240u l=1.5u ng=24           ; 85 uA at 0.35 uA/um, gm/ID 22, gm/gds 27 (tables/gmid_nmos_tt.csv, between L = 1 and 2 um)
+XM6 OP VCN FB VSS sg13_lv_nmos w=240u l=1.5u ng=24
 
 * PMOS CASCODES
-XM7 ON VCP SA VDDA sg13_lv_pmos w=192u l=0.5u ng=16          ; 0.78 uA/um, gm/ID 16 (table, L = 0.5 um)
+XM7 ON VCP SA VDDA sg13_lv_pmos w=192u l=0.5u ng=16          ; 0.44 uA/um, gm/ID 19 (tables/gmid_pmos_tt.csv, L = 0.5 um)
 XM8 OP VCP SB VDDA sg13_lv_pmos w=192u l=0.5u ng=16
 
 * PMOS SOURCES ON VCMCTL
-XM9 SA VCMCTL HA VDDA sg13_lv_pmos w=80u l=0.3u ng=8         ; 131 uA at 1.64 uA/um, gm/ID 13.5 (table, L = 0.3 um)
-XM10 SB VCMCTL HB VDDA sg13_lv_pmos w=80u l=0.3u ng=8
-XMH9 HA PDI VDDA VDDA sg13_lv_pmos w=24u l=0.13u ng=4        ; 11 mV at 150 uA
-XMH10 HB PDI VDDA VDDA sg13_lv_pmos w=24u l=0.13u ng=4
+XM9 SA VCMCTL HA VDDA sg13_lv_pmos w=100u l=0.2u ng=10       ; 85 uA at 0.85 uA/um, gm/ID 18 (tables/gmid_pmos_tt.csv, L = 0.2 um)
+XM10 SB VCMCTL HB VDDA sg13_lv_pmos w=100u l=0.2u ng=10
+XMH9 HA PDI VDDA VDDA sg13_lv_pmos w=16u l=0.13u ng=4        ; 11 mV at 85 uA
+XMH10 HB PDI VDDA VDDA sg13_lv_pmos w=16u l=0.13u ng=4
 
 * WIRING
 Cw_g3 G3 VSS 20f

@@ -10,40 +10,40 @@
 * The pass device joins the pin to the gate line; it carries no DC current and keeps
 * pin disturbances off VCN.
 XMNP IREF VDDA VCN VSS sg13_lv_nmos w=2u l=0.13u ng=1
-XMNC IREF VCN NX VSS sg13_lv_nmos w=9.2u l=1u ng=2           ; M5 copy at 1.09 uA/um, gm/ID 17 (table, L = 1 um)
-XMNB NX VCN VSS VSS sg13_lv_nmos w=1.7u l=2u ng=1           ; triode, puts the mirror drain (FA, FB) at 0.21 V
+XMNC IREF VCN NX VSS sg13_lv_nmos w=33u l=1.5u ng=6          ; M5 copy at 0.30 uA/um, gm/ID 22 (tables/gmid_nmos_tt.csv, between L = 1 and 2 um)
+XMNB NX VCN VSS VSS sg13_lv_nmos w=3.5u l=2u ng=1           ; triode, puts the mirror drain (FA, FB) at 0.17 V tt, 0.20 V ss_hot
 
 * VBPT, TAIL GATE: 15 UA
-XMHT HT PDI VDDA VDDA sg13_lv_pmos w=2u l=0.13u ng=1         ; header copy, 40 um x 15 / 296
-XM0R VBPT VBPT HT VDDA sg13_lv_pmos w=8.9u l=0.5u ng=1       ; M0 copy at 1.68 uA/um, gm/ID 12 (table, L = 0.5 um)
+XMHT HT PDI VDDA VDDA sg13_lv_pmos w=2u l=0.13u ng=1         ; header copy, 26 um x 15 / 190
+XM0R VBPT VBPT HT VDDA sg13_lv_pmos w=8.9u l=0.5u ng=1       ; M0 copy at 1.8 uA/um, gm/ID 12 (table, L = 0.5 um)
 XMKT1 VBPT PDIB KT VSS sg13_lv_nmos w=1u l=0.13u ng=1         ; cut, two in series against leakage
 XMKT2 KT PDIB ST VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XMST1 ST VCN SXT VSS sg13_lv_nmos w=13.8u l=1u ng=3          ; 1.5 x IREF pair
-XMST2 SXT VCN VSS VSS sg13_lv_nmos w=2.55u l=2u ng=1
+XMST1 ST VCN SXT VSS sg13_lv_nmos w=49.5u l=1.5u ng=9        ; 1.5 x IREF pair
+XMST2 SXT VCN VSS VSS sg13_lv_nmos w=5.25u l=2u ng=1
 XMPT VBPT PKB VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1        ; park
 
 * VCP, CASCODE GATES: 15 UA
 * The upper device copies M9 at its gate-source drop plus VCP's own: in triode it
 * drops the headroom that M9 keeps in the amplifier.
-XMHC HC PDI VDDA VDDA sg13_lv_pmos w=2.7u l=0.13u ng=1        ; header copy, 24 um x 15 / 131
-XM9C ZC VCP HC VDDA sg13_lv_pmos w=2.2u l=0.5u ng=1          ; M9 length, narrowed so ZC sits at M9's drain (0.98 V tt)
-XM7C VCP VCP ZC VDDA sg13_lv_pmos w=22u l=0.5u ng=2          ; M7 copy at 0.68 uA/um, gm/ID 16 (table, L = 0.5 um)
+XMHC HC PDI VDDA VDDA sg13_lv_pmos w=2.7u l=0.13u ng=1        ; header copy, 16 um x 15 / 85
+XM9C ZC VCP HC VDDA sg13_lv_pmos w=4u l=0.5u ng=1            ; narrowed so ZC sits at M9's drain (1.02 V tt, 0.94 V ss_hot)
+XM7C VCP VCP ZC VDDA sg13_lv_pmos w=40u l=0.5u ng=4          ; M7 copy at 0.40 uA/um, gm/ID 19 (tables/gmid_pmos_tt.csv, L = 0.5 um)
 XMKC1 VCP PDIB KC VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XMKC2 KC PDIB SC VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XMSC1 SC VCN SXC VSS sg13_lv_nmos w=13.8u l=1u ng=3
-XMSC2 SXC VCN VSS VSS sg13_lv_nmos w=2.55u l=2u ng=1
+XMSC1 SC VCN SXC VSS sg13_lv_nmos w=49.5u l=1.5u ng=9
+XMSC2 SXC VCN VSS VSS sg13_lv_nmos w=5.25u l=2u ng=1
 XMPC VCP PKB VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1
 
 * VBPREF, M9/M10 GATE AT (K-1) I_T/4: 20 UA
 * 20 uA for the M9/M10 gate load of the CMFB preset.
 * M9 copy under an M7 copy on VCP, so it sees the amplifier's drain voltage too.
-XMHR HR PDI VDDA VDDA sg13_lv_pmos w=3.7u l=0.13u ng=1        ; header copy, 24 um x 20 / 131
-XM9R ZR VBPREF HR VDDA sg13_lv_pmos w=11.7u l=0.3u ng=2      ; M9 copy at 1.8 uA/um, gm/ID 13.5 (table, L = 0.3 um), set so the CM error spans -10..+10 mV over the corners
-XM7R VBPREF VCP ZR VDDA sg13_lv_pmos w=29.3u l=0.5u ng=3     ; M7 copy at 0.68 uA/um
+XMHR HR PDI VDDA VDDA sg13_lv_pmos w=3.7u l=0.13u ng=1        ; header copy, 16 um x 20 / 85
+XM9R ZR VBPREF HR VDDA sg13_lv_pmos w=26.9u l=0.2u ng=4      ; M9 copy at 0.84 uA/um, gm/ID 18 (tables/gmid_pmos_tt.csv, L = 0.2 um), set so the CM error spans -8..+8 mV over the corners
+XM7R VBPREF VCP ZR VDDA sg13_lv_pmos w=46.5u l=0.5u ng=5     ; M7 copy at 0.48 uA/um
 XMKR1 VBPREF PDIB KR VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XMKR2 KR PDIB SR VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XMSR1 SR VCN SXR VSS sg13_lv_nmos w=18.4u l=1u ng=4          ; 2 x IREF pair
-XMSR2 SXR VCN VSS VSS sg13_lv_nmos w=3.4u l=2u ng=1
+XMSR1 SR VCN SXR VSS sg13_lv_nmos w=66u l=1.5u ng=12         ; 2 x IREF pair
+XMSR2 SXR VCN VSS VSS sg13_lv_nmos w=7u l=2u ng=1
 XMPR VBPREF PKB VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1
 
 * PARK DRIVE
