@@ -10,7 +10,10 @@
 * The pass device joins the pin to the gate line; it carries no DC current and keeps
 * pin disturbances off VCN.
 XMNP IREF VDDA VCN VSS sg13_lv_nmos w=2u l=0.13u ng=1
-XMNC IREF VCN NX VSS sg13_lv_nmos w=33u l=1.5u ng=6          ; M5 copy at 0.30 uA/um, gm/ID 22 (tables/gmid_nmos_tt.csv, between L = 1 and 2 um)
+* L = 1 um, not M5's 1.5 um: at 1.5 um this pair and its three copies put 2.6 times
+* the gate area on VCN, which the sinks' drains kick when PD falls, and every line
+* took 85 ns to return (bias_wake, ss_hot).
+XMNC IREF VCN NX VSS sg13_lv_nmos w=19u l=1u ng=4            ; M5 copy at its current per square (0.53 uA/um at L = 1 um, M5 0.35 at 1.5 um), gm/ID 21 (tables/gmid_nmos_tt.csv)
 XMNB NX VCN VSS VSS sg13_lv_nmos w=3.5u l=2u ng=1           ; triode, puts the mirror drain (FA, FB) at 0.17 V tt, 0.20 V ss_hot
 
 * VBPT, TAIL GATE: 15 UA
@@ -18,7 +21,7 @@ XMHT HT PDI VDDA VDDA sg13_lv_pmos w=2u l=0.13u ng=1         ; header copy, 26 u
 XM0R VBPT VBPT HT VDDA sg13_lv_pmos w=8.9u l=0.5u ng=1       ; M0 copy at 1.8 uA/um, gm/ID 12 (table, L = 0.5 um)
 XMKT1 VBPT PDIB KT VSS sg13_lv_nmos w=1u l=0.13u ng=1         ; cut, two in series against leakage
 XMKT2 KT PDIB ST VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XMST1 ST VCN SXT VSS sg13_lv_nmos w=49.5u l=1.5u ng=9        ; 1.5 x IREF pair
+XMST1 ST VCN SXT VSS sg13_lv_nmos w=28.5u l=1u ng=6         ; 1.5 x IREF pair
 XMST2 SXT VCN VSS VSS sg13_lv_nmos w=5.25u l=2u ng=1
 XMPT VBPT PKB VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1        ; park
 
@@ -30,7 +33,7 @@ XM9C ZC VCP HC VDDA sg13_lv_pmos w=4u l=0.5u ng=1            ; narrowed so ZC si
 XM7C VCP VCP ZC VDDA sg13_lv_pmos w=40u l=0.5u ng=4          ; M7 copy at 0.40 uA/um, gm/ID 19 (tables/gmid_pmos_tt.csv, L = 0.5 um)
 XMKC1 VCP PDIB KC VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XMKC2 KC PDIB SC VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XMSC1 SC VCN SXC VSS sg13_lv_nmos w=49.5u l=1.5u ng=9
+XMSC1 SC VCN SXC VSS sg13_lv_nmos w=28.5u l=1u ng=6
 XMSC2 SXC VCN VSS VSS sg13_lv_nmos w=5.25u l=2u ng=1
 XMPC VCP PKB VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1
 
@@ -42,7 +45,7 @@ XM9R ZR VBPREF HR VDDA sg13_lv_pmos w=26.9u l=0.2u ng=4      ; M9 copy at 0.84 u
 XM7R VBPREF VCP ZR VDDA sg13_lv_pmos w=46.5u l=0.5u ng=5     ; M7 copy at 0.48 uA/um
 XMKR1 VBPREF PDIB KR VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XMKR2 KR PDIB SR VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XMSR1 SR VCN SXR VSS sg13_lv_nmos w=66u l=1.5u ng=12         ; 2 x IREF pair
+XMSR1 SR VCN SXR VSS sg13_lv_nmos w=38u l=1u ng=8            ; 2 x IREF pair
 XMSR2 SXR VCN VSS VSS sg13_lv_nmos w=7u l=2u ng=1
 XMPR VBPREF PKB VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1
 
