@@ -41,7 +41,7 @@ XMPC VCP PKB VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1
 * 20 uA for the M9/M10 gate load of the CMFB preset.
 * M9 copy under an M7 copy on VCP, so it sees the amplifier's drain voltage too.
 XMHR HR PDI VDDA VDDA sg13_lv_pmos w=3.7u l=0.13u ng=1        ; header copy, 16 um x 20 / 85
-XM9R ZR VBPREF HR VDDA sg13_lv_pmos w=26.9u l=0.2u ng=4      ; M9 copy at 0.84 uA/um, gm/ID 18 (tables/gmid_pmos_tt.csv, L = 0.2 um), set so the CM error spans -8..+8 mV over the corners
+XM9R ZR VBPREF HR VDDA sg13_lv_pmos w=26.9u l=0.2u ng=4      ; M9 copy at 0.84 uA/um, gm/ID 18 (tables/gmid_pmos_tt.csv, L = 0.2 um), set so the static CM error spans -6..+7 mV over the corners
 XM7R VBPREF VCP ZR VDDA sg13_lv_pmos w=46.5u l=0.5u ng=5     ; M7 copy at 0.48 uA/um
 XMKR1 VBPREF PDIB KR VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XMKR2 KR PDIB SR VSS sg13_lv_nmos w=1u l=0.13u ng=1

@@ -44,5 +44,31 @@ At ff_hot the first PHI2 end after PRE was 0.50 mV from the settled output again
 ## Gain at ss_hot: attempt 1 (not in the tree)
 gain_cm read 53.6 dB and gain_swing 42.2 dB at ss_hot (rows 55 and 50; gain bench, schematic). A DC deck of amp and bias with the outputs held at 0.31/0.81 V showed both cascodes crushed at the swing ends: on the low side M3A's and M5's vdsat (0.18 + 0.16 V) exceed the room and leave M5 0.08 V (gm/gds 1.9); on the high side M8 keeps 0.11 V (gm/gds 4.2). At common mode the NMOS side alone sets the gain (about 100 kohm against 900 kohm above). Attempt 1, on a separate branch: input pair doubled to 144u (gm/ID 21), mirrors 27u/0.4u, M5/M6 240u/2u, M7/M8 288u, M9/M10 160u, mirror cascodes XM11/XM12 88u/1u, and every bias replica scaled with its device. It gave gain_cm 55.9 dB and gain_swing 50.9 dB at ss_hot (gain bench), but cost the loop most of its margin (pm 67.1 deg and fp3_ratio 4.70 at ss_hot, from 82-84 deg and 6.7) and, on the version before the last, raised the stage's CM error to 17.5 mV at tt and 22.5 mV at ss_cold (limit 25), probably from M9/M10's doubled gate capacitance on VCMCTL. Its stage, loop at tt and ss_cold, cmloop, settle, pd, power and offset figures were not run on its last version, so it was not merged into this cut; both rows stay in signoff/pending. Two failures met on the way: a mirror at 34u/0.5u left the loop bench at ss_cold without an operating point, and mirror cascodes at M5's 2 um length put 2 pF inside the diode loop (fp3_ratio 2.38 at ss_hot); the mirror cascodes need only M5's gate-source voltage, not its length.
 
+## Gain at ss_hot: attempt 2
+Attempt 1 bought gain with a larger output stack at the same current and paid for it in loop margin. Attempt 2 lowers the current instead, so every device of the output stack runs at lower density and higher output resistance, and moves the folding node down. A DC deck of amp and bias with the outputs held by a bench-side loop (a design aid, not committed) showed that at the 0.30 V low end the NMOS side needs M3A and M5 both at low density and FA near 0.19 V: with FA at 0.23 V, M5 kept 0.09 V whatever its size. Changes: I_T from 296 to about 190 uA (M0 104u, its header 26u), input halves 144u/0.2u so that Gm stays near its old value, mirrors 8u/0.4u, mirror cascodes XM11/XM12 120u/1u (M5's gate-source voltage, so D3B sits at FA), M5/M6 240u/1.5u, M9/M10 100u/0.2u, MH9/MH10 16u, M7/M8 unchanged. In bias.spice only the replicas moved: the IREF self-cascode copies M5's current per square and puts FA at 0.17 V (tt) and 0.20 V (ss_hot), the VCP and VBPREF branches copy M7 and M9 at their new densities, and the three sinks keep their ratio to the IREF pair.
+
+It met both rows. Figures are schematic, each from `signoff sim signoff/hopra.toml BENCH --corner C`. Those marked (A) ran on commit 5659016, whose IREF pair and sinks sat at L = 1.5 um; the others ran on the final cut, where they are at 1 um (see below), which moves FA by under 4 mV.
+
+| Bench | Corner | Figures | Before |
+|---|---|---|---|
+| gain | ss_hot | a0 56.49 dB, aswing 52.48 dB (A: 56.34, 52.60) | 53.57, 42.32 |
+| loop | ss_hot | pm 76.3 deg, fp3_ratio 4.92 (A: 76.3, 5.09) | 82 to 84 deg, 6.7 |
+| loop (A) | ss_cold, ff_hot, tt | pm 77.4, 76.9, 76.7 deg; fp3_ratio 4.55, 5.47, 5.12 | |
+| cmloop | ss_hot, ff_hot | cm_pm 80.7, 82.8 deg at 33.8, 34.5 MHz (A: 80.6 at 33.9, 82.6 at 34.4) | 78.1 deg at 42.4 MHz at ss_hot (the cmloop deck run by hand on the old amp and bias) |
+| cmloop (A) | ss_cold, tt | cm_pm 79.3, 80.9 deg at 39.5, 37.3 MHz | |
+| settle (A) | ss_hot, tt | 27.7, 24.9 ns | 21.8 at ss_hot |
+| stage | ss_cold, tt | max_err 3.29, 4.08; cm_err 11.16, 6.51; hold 8.27, 7.90 mV | 14.05 cm_err, 10.2 hold at ss_cold |
+| stage (A) | ss_hot, ff_hot | max_err 4.74, 5.24; cm_err 8.34, 6.70; hold 7.18, 7.21 mV | |
+| wake | ss_hot | 200.5 ns (A: 200.5) | 200.5 |
+| wake (A) | ff_hot | 199.5 ns | |
+| power (A) | tt | 0.547 mW | 0.80 |
+| pd (A) | ff_hot | 148.9 nA | 157.2 |
+| offset (A) | tt | 1.71 mV, sigma of 40 samples | 2.34 |
+| bias_wake | ss_hot | 44.8 ns (A: 84.6) | 47.6 |
+
+The hold row, missed before at ss_cold (10.2 mV), now reads 7.2 to 8.3 mV at the four corners (two of them on A); why it moved was not run apart. Not rerun on the final cut: loop at ss_cold, ff_hot and tt, cmloop at ss_cold and tt, settle, stage at ss_hot and ff_hot, wake at ff_hot, power, pd and offset.
+
+Three failures met on the way. A first cut with M7/M8 at 288u and the mirror cascodes left at 60u read 20.7 mV of CM error at ss_cold in the stage bench, most of it in the first sample after PD and halving each cycle after; with M7/M8 back at 192u, the cascodes at M5's gate-source voltage and the VBPREF copy retuned, it read 15.6 mV, then 13.1 mV after the M9/M10 change below and 11.2 mV on the final cut (which change mattered was not run apart). With M9/M10 still 80u/0.3u at the lower current, the CM loop gain at 30 MHz fell to 0.97 at ss_hot, below the lowest frequency of the cmloop bench, so cm_pm was not measured at all; 100u/0.2u raise gm/ID and take gate area off VCMCTL, which put the crossover at 33.9 MHz. The CM crossover now lies at 34 to 40 MHz over the corners (42 MHz at ss_hot before), close to that grid, so a further loss of CM loop gain would show as an unmeasured cm_pm rather than a low one. Last, the IREF pair and its sinks at M5's 1.5 um put 2.6 times the gate area on VCN, which the sinks' drains kick when PD falls, and bias_wake read 84.6 ns at ss_hot; at 1 um it reads 44.8 ns.
+
 ## loop and cmloop found no operating point at ss_cold
 After the comparator's delayed clock enable and the CMFB's new preset switches were merged, the loop and cmloop benches at ss_cold stopped at the first time point ("Timestep too small; initial timepoint: trouble with node xdphi1.m", a bench driver's inner node; `signoff sim ... loop --corner ss_cold`), while the stage and wake benches at ss_cold ran. In PD the comparator's capacitor plates and the amplifier's inputs have no DC path, which leaves the operating point to gmin. Both decks now set rshunt = 1e12 ohm: with 1.5 pF that is a 1.5 s time constant, so the charge-defined PHI2 state that these benches rely on (R11) is unchanged over their microseconds. Both then ran at ss_cold: pm 83.8 deg, fp3_ratio 6.67, cm_pm 77.7 deg.
