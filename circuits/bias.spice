@@ -59,7 +59,7 @@ XMPR VBPREF PKB VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1
 * This MOS capacitor takes that charge back: its source and drain are on PDI, so its
 * channel forms as PDI falls and draws charge from VCN. It carries no DC current and in
 * PD its channel is off (VGS = VCN - VDDA < 0).
-XMQ PDI VCN PDI VSS sg13_lv_nmos w=32u l=1u ng=2             ; sinks' L, so its charge tracks theirs over corners; at VGS = VCN it holds about 2 fC/um2 (gm/ID table, L = 1 um, tt: Cgg 7.3 fF/um, VGS - VT 0.27 V), 64 fC; trimmed 28/32/36 um in bias_wake at four corners, best 30-34
+XMQ PDI VCN PDI VSS sg13_lv_nmos w=56u l=1u ng=2             ; sinks' L, so its charge tracks theirs over corners; about 2 fC/um2 at VGS = VCN (gm/ID table, L = 1 um, tt: Cgg 7.3 fF/um, VGS - VT 0.27 V), 112 fC against the sinks at their gain-attempt-2 widths; trimmed 48-72 um in bias_wake at four corners, best 56 (ng = 4 read worse: 30 ns at ff_hot)
 
 * PARK DRIVE
 * Falls slowly after PDI rises, so the sinks are cut before the lines are parked; rises
