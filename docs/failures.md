@@ -84,3 +84,7 @@ The fix is XMQ in circuits/bias.spice, an NMOS capacitor (32u/1u) with its gate 
 After the fix, bias_wake reads 12.4 ns at tt, 13.4 at ss_hot, 15.3 at ss_cold and 10.0 at ff_hot (bias_wake bench, schematic). The line values match the old ones to within 0.02 mV at each corner, and bias_ion_ua is unchanged (51.6 uA at tt). The pd bench at ff_hot reads 157.3 nA, with the bias block's share at 3.50 nA, the same as before. XMQ adds about 0.23 pF to VCN (7.3 fF/um2, gm/ID table) and its gate charge to PDI's falling edge. On the whole stage (schematic) the figures are as follows. wake reads 200.5 ns at ss_hot (worst release offset 98.9 ns) and 199.5 ns at ff_hot (99.9 ns); both are still set by the phase grid, not by the bias. stage at tt reads max_err_mv 4.26, cm_err_mv 4.66 and hold_err_mv 8.65. power at tt reads 0.802 mW. Not run after the fix: wake at tt and ss_cold, stage at the other corners, and every other bench. The sweep covered this sizing only; if the sinks or the IREF pair change, XMQ should be trimmed again with the same deck.
 
 When gain attempt 2 was merged, the IREF pair and the sinks about doubled in width, and XMQ at 32 um no longer balanced them: bias_wake read 44.0 ns at ss_hot. A sweep of XMQ's width at the four corners (bias_wake bench, schematic) read a worst of 35.2 ns at 48 um, 28.6 at 52, 20.2 at 56, 27.1 at 60, 32.2 at 64 and 45.6 (missed, ss_hot) at 72. XMQ is now 56u/1u (ng = 2; ng = 4 at the same width read 30.0 ns at ff_hot): 11.9 ns at tt, 11.5 at ss_hot, 20.2 at ss_cold and 9.5 at ff_hot. The sharp optimum says the balance is one of charge between devices of one type and length; a change to the sinks or the IREF pair needs the same sweep again.
+
+## make demo stopped on the hold figure at tt
+After the comparator moved to OP/ON and gain attempt 2 was merged, the held change at tt read 0.20 mV, and `signoff sim signoff/hopra.toml stage --corner tt` (run by `make demo`) took a figure that small for one printed without its unit's prefix: row hold "not measured", exit 1, so no plot. The whole `signoff run` of the same commit had judged the row met (worst 4.82 mV at ff_hot). The figure is printed in mV; the stage bench now lists hold_err_mv in as_printed, and `make demo` runs through.
+

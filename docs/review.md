@@ -6,18 +6,18 @@ The plan was reviewed before any circuit existed. Each finding below has the tes
 
 | Tag | Failing case | Fix | Test or run | State |
 |---|---|---|---|---|
-| R1 | CMFB preset from a PMOS line that is off in PD; the output CM needs 0.6-1.7 us to recover | VCMCTL belongs to the CMFB; PRE holds the sampling configuration until the end of the first complete PHI1; presets from live lines | wake bench (phases after each PHI edge, worst refined to 1 ns), stage bench PD cycle, function_cm row | shown: wake 199.5 ns tt, 200.5 ss_hot, 200.5 ss_cold, 199.5 ff_hot (ff_hot was 299.6 ns before the CMFB's preset switches were resized); function_cm worst 14.1 mV (ss_cold), met at all four corners |
-| R2 | Parked PMOS lines fight live NMOS sinks in PD (30-500 uA) | Each PMOS branch cut at its NMOS sink first, then parked at VDDA | pd bench, share of each block; bias_wake bench (own row bias_wake, the architecture's 45 ns budget) | shown: pd at ff_hot, bias share 3.5 nA of 157.2 nA; the parked lines back within 5 mV in 12.4 ns tt, 13.4 ss_hot, 15.3 ss_cold, 10.0 ff_hot (bias_wake, schematic) |
-| R3 | Clocks running in PD toggle the first VDDA stage | Every clock input blocked by PDI at its first VDDA gate, TCLK also by TEST_EN | pd bench with PHI1, PHI2 and TCLK running | shown: pd at ff_hot with PHI1, PHI2 and TCLK running, 157.2 nA (limit 200); clkgen share 92.7 nA, over the architecture's 25 nA budget |
-| R4 | Wide long-L devices off only by VGS = 0 leak 0.2-2 uA | Minimum-L headers; two off devices in series or one narrow minimum-L device in every path | tables/leakage.csv, pd bench per block | shown: tables/leakage.csv; pd shares at ff_hot: clkgen 92.7, core 44.5, comp 9.9, scnet 6.5, bias 3.5 nA |
+| R1 | CMFB preset from a PMOS line that is off in PD; the output CM needs 0.6-1.7 us to recover | VCMCTL belongs to the CMFB; PRE holds the sampling configuration until the end of the first complete PHI1; presets from live lines | wake bench (phases after each PHI edge, worst refined to 1 ns), stage bench PD cycle, function_cm row | shown: wake 199.5 ns tt, 200.5 ss_hot, 200.5 ss_cold, 199.5 ff_hot in the CI run of commit 49e149c (ff_hot was 299.6 ns before the CMFB's preset switches were resized); function_cm worst 10.9 mV (ss_cold), met at all four corners (the CI run of commit 49e149c) |
+| R2 | Parked PMOS lines fight live NMOS sinks in PD (30-500 uA) | Each PMOS branch cut at its NMOS sink first, then parked at VDDA | pd bench, share of each block; bias_wake bench (own row bias_wake, the architecture's 45 ns budget) | shown: pd at ff_hot, bias share 3.4 nA of 149.2 nA; the parked lines back within 5 mV in 11.9 ns tt, 11.5 ss_hot, 20.2 ss_cold, 9.5 ff_hot (bias_wake; CI run of commit 49e149c, schematic) |
+| R3 | Clocks running in PD toggle the first VDDA stage | Every clock input blocked by PDI at its first VDDA gate, TCLK also by TEST_EN | pd bench with PHI1, PHI2 and TCLK running | shown: pd at ff_hot with PHI1, PHI2 and TCLK running, 149.2 nA (limit 200; CI run of commit 49e149c); clkgen share 93.0 nA, over the architecture's 25 nA budget |
+| R4 | Wide long-L devices off only by VGS = 0 leak 0.2-2 uA | Minimum-L headers; two off devices in series or one narrow minimum-L device in every path | tables/leakage.csv, pd bench per block | shown: tables/leakage.csv; pd shares at ff_hot: clkgen 93.0, core 36.3, comp 9.9, scnet 6.5, bias 3.4 nA (CI run of commit 49e149c) |
 | R5 | Single-ended threshold leaves 12.5 mV against offset and CM error | Differential threshold, CM-free; precheck in the sequencer | comp_th bench (threshold and CM spread); testmode bench and precheck in a later part | shown: comp_th threshold error 1.4 mV tt, 0.6 ss_hot, 1.4 ss_cold, 0.9 ff_hot, CM spread at most 1 mV (own row comp_threshold, at most 10 mV); testmode and precheck in a later part |
 | R6 | Asynchronous PD release spreads the count over a PHI period | Sequencer releases PD a fixed number of cycles after a synchronised P1S edge | testmode bench swept over the TCLK-PHI offset, in a later part | later part (sequencer) |
-| R7 | Mirror pole against offset | Mirrors near L = 0.2 um, gate node <= 0.1 pF | loop bench fp3_ratio, offset bench | shown: fp3_ratio 6.0-7.1 at the four corners (at least 3); offset sigma 2.34 mV over 40 samples at tt (at most 4) |
-| R8 | Minimum-L transmission gates at mid-rail reach 10 kohm at ss_cold | Long-channel NMOS beside the PMOS, resistances sized at ss_cold | scnet_ron bench at ss_cold; loop bench through the real switches | shown: scnet_ron at the four corners, worst S1 + SWAP 1243, S2 899, S4 1243, S5 622, S7 86 ohm, all in budget; loop through the real switches, pm 81.8-83.7 deg |
-| R9 | Shorting the pins in PHI1 halves the settling step | S6 shorts OP/ON only; S7 joins the pins on P2H | settle bench prints the step at the pins | shown: settle prints the step at the pins, 0.99-1.00 V at the four corners; settle 18.5-21.7 ns |
-| R10 | Unequal slew dips the output CM below the stack's floor | M9/M10 at L <= 0.5 um, Cc sized against their gates, dip and recovery budgeted | settle bench prints the CM dip and its recovery; cm_pm row | shown: settle prints a CM dip of 129-138 mV recovering in 9.7-11.4 ns; cm_pm 77.7-80.5 deg |
+| R7 | Mirror pole against offset | Mirrors near L = 0.2 um, gate node <= 0.1 pF | loop bench fp3_ratio, offset bench | shown: fp3_ratio 4.38-4.79 at the four corners (at least 3); offset sigma 1.52 mV over 40 samples at tt (at most 4) (CI run of commit 49e149c) |
+| R8 | Minimum-L transmission gates at mid-rail reach 10 kohm at ss_cold | Long-channel NMOS beside the PMOS, resistances sized at ss_cold | scnet_ron bench at ss_cold; loop bench through the real switches | shown: scnet_ron at the four corners, worst S1 + SWAP 1243, S2 899, S4 1243, S5 622, S7 86 ohm, all in budget; loop through the real switches, pm 76.2-77.2 deg (CI run of commit 49e149c) |
+| R9 | Shorting the pins in PHI1 halves the settling step | S6 shorts OP/ON only; S7 joins the pins on P2H | settle bench prints the step at the pins | shown: settle prints the step at the pins, 0.985-0.996 V at the four corners; settle 22.9-28.6 ns (CI run of commit 49e149c) |
+| R10 | Unequal slew dips the output CM below the stack's floor | M9/M10 at L <= 0.5 um, Cc sized against their gates, dip and recovery budgeted | settle bench prints the CM dip and its recovery; cm_pm row | shown: settle prints a CM dip of 136-145 mV recovering in 12.6-14.8 ns; cm_pm 79.1-82.1 deg (CI run of commit 49e149c) |
 | R11 | No DC path in PHI2, so .op/.ac is meaningless | Static residues with the clock stopped in PHI2; AC about a transient operating point held by bench-side teraohm paths | gain, loop and cmloop benches print their operating points | shown: gain, loop and cmloop print cm_out and vcmctl of the transient operating point they use |
-| R12 | The wake bench dominates CI time | Phases at the cliffs plus a few mid-phase points; faults on short benches | CI wall time in the README | STATE_R12 |
+| R12 | The wake bench dominates CI time | Phases at the cliffs plus a few mid-phase points; faults on short benches | CI wall time in the README | measured: `.ci/run` on a clean clone of commit 49e149c took 1739 s for `make test` (spec 1715 s with signoff's simulations running side by side on 8 cores, faults 17 s), inside the 30 minutes CI aims at; the wake bench's own share was not timed apart |
 | R13 | Pins keep the precheck's sample through PD | S7 closed and OP/ON at VCMO while PRE is high | stage bench PD cycle (pins at VCMO in PD); testmode bench in a later part | shown for the differential: the stage plot (docs/stage_tt.png) holds 0 V differential through the PD cycle; the pins' CM in PD is not printed; testmode in a later part |
 
 ## Second review (cases 1 to 6, read from the plan and the specification)
