@@ -72,7 +72,7 @@ Both commands do their own set-up on a fresh machine.
 
 While designing, `make sim BENCH=settle CORNER=ss_hot` runs one bench at one corner, `make tables` regenerates the gm/ID tables, and `make results LABEL=...` rewrites the results table from the values.csv files under build/.
 
-CI's wall time (design review R12) is printed by .ci/run at its end as 'ci: make test took N s'. The last whole run, `.ci/run` with an empty HOME on a clean clone of commit 49e149c on 2026-12-25, took 1739 s and ended SIGNOFF OPEN (every failed item on signoff/pending).
+CI's wall time (design review R12) is printed by .ci/run at its end as 'ci: make test took N s'. The last whole run, `.ci/run` with an empty HOME on a clean clone of commit b1d8771 on 2026-12-25, took 1629 s and ended SIGNOFF OPEN (every failed item on signoff/pending); its figures equal, row by row and corner by corner, those of the run of commit 49e149c in the table above (1739 s).
 
 ## Layout of the project
 

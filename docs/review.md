@@ -17,7 +17,7 @@ The plan was reviewed before any circuit existed. Each finding below has the tes
 | R9 | Shorting the pins in PHI1 halves the settling step | S6 shorts OP/ON only; S7 joins the pins on P2H | settle bench prints the step at the pins | shown: settle prints the step at the pins, 0.985-0.996 V at the four corners; settle 22.9-28.6 ns (CI run of commit 49e149c) |
 | R10 | Unequal slew dips the output CM below the stack's floor | M9/M10 at L <= 0.5 um, Cc sized against their gates, dip and recovery budgeted | settle bench prints the CM dip and its recovery; cm_pm row | shown: settle prints a CM dip of 136-145 mV recovering in 12.6-14.8 ns; cm_pm 79.1-82.1 deg (CI run of commit 49e149c) |
 | R11 | No DC path in PHI2, so .op/.ac is meaningless | Static residues with the clock stopped in PHI2; AC about a transient operating point held by bench-side teraohm paths | gain, loop and cmloop benches print their operating points | shown: gain, loop and cmloop print cm_out and vcmctl of the transient operating point they use |
-| R12 | The wake bench dominates CI time | Phases at the cliffs plus a few mid-phase points; faults on short benches | CI wall time in the README | measured: `.ci/run` on a clean clone of commit 49e149c took 1739 s for `make test` (spec 1715 s with signoff's simulations running side by side on 8 cores, faults 17 s), inside the 30 minutes CI aims at; the wake bench's own share was not timed apart |
+| R12 | The wake bench dominates CI time | Phases at the cliffs plus a few mid-phase points; faults on short benches | CI wall time in the README | measured: `.ci/run` on a clean clone of commit b1d8771 took 1629 s for `make test` (1739 s on commit 49e149c) (spec 1610 s with signoff's simulations running side by side on 8 cores, faults 17 s), inside the 30 minutes CI aims at; the wake bench's own share was not timed apart |
 | R13 | Pins keep the precheck's sample through PD | S7 closed and OP/ON at VCMO while PRE is high | stage bench PD cycle (pins at VCMO in PD); testmode bench in a later part | shown for the differential: the stage plot (docs/stage_tt.png) holds 0 V differential through the PD cycle; the pins' CM in PD is not printed; testmode in a later part |
 
 ## Second review (cases 1 to 6, read from the plan and the specification)
