@@ -26,20 +26,25 @@ IREF viref iref 10u
 XB iref vbpt vcn vcp vbpref pdi pdib vdda 0 hopra_bias
 
 * AMPLIFIER GATE LOADS, DEVICES AT THEIR OPERATING POINTS
+* Copies of every amplifier device on a bias line, at its size in circuits/amp.spice:
+* M0 on VBPT; M5, M6 and the mirror cascodes XM11, XM12 on VCN; M7, M8 on VCP. VBPREF
+* reaches M9/M10's gates only through the CMFB's PRE switch; here it carries them
+* directly, the heavier load. Terminal voltages are the amplifier's at tt (tail 0.85 V,
+* M7/M8 sources SA/SB 0.18 V below VDDA, outputs 0.57 V, folding nodes 0.17 V).
 VTS ts 0 {vdd - 0.01}
 VTD td 0 0.85
-VZ z 0 {vdd - 0.3}
+VZ z 0 {vdd - 0.18}
 VOC oc 0 0.57
 VMD md 0 0.17
-XL0 td vbpt ts vdda sg13_lv_pmos w=40u l=0.5u ng=8
-XL7 oc vcp z vdda sg13_lv_pmos w=20u l=0.5u ng=4
-XL8 oc vcp z vdda sg13_lv_pmos w=20u l=0.5u ng=4
-XL9 z vbpref ts vdda sg13_lv_pmos w=40u l=0.5u ng=8
-XL10 z vbpref ts vdda sg13_lv_pmos w=40u l=0.5u ng=8
-XL5 oc vcn md 0 sg13_lv_nmos w=20u l=0.5u ng=4
-XL6 oc vcn md 0 sg13_lv_nmos w=20u l=0.5u ng=4
-XL11 oc vcn md 0 sg13_lv_nmos w=10u l=0.5u ng=2
-XL12 oc vcn md 0 sg13_lv_nmos w=10u l=0.5u ng=2
+XL0 td vbpt ts vdda sg13_lv_pmos w=104u l=0.5u ng=8
+XL7 oc vcp z vdda sg13_lv_pmos w=192u l=0.5u ng=16
+XL8 oc vcp z vdda sg13_lv_pmos w=192u l=0.5u ng=16
+XL9 z vbpref ts vdda sg13_lv_pmos w=100u l=0.2u ng=10
+XL10 z vbpref ts vdda sg13_lv_pmos w=100u l=0.2u ng=10
+XL5 oc vcn md 0 sg13_lv_nmos w=240u l=1.5u ng=24
+XL6 oc vcn md 0 sg13_lv_nmos w=240u l=1.5u ng=24
+XL11 oc vcn md 0 sg13_lv_nmos w=120u l=1u ng=12
+XL12 oc vcn md 0 sg13_lv_nmos w=120u l=1u ng=12
 Cw_vbpt vbpt 0 15f
 Cw_vcn vcn 0 15f
 Cw_vcp vcp 0 15f

@@ -25,16 +25,19 @@ XMST1 ST VCN SXT VSS sg13_lv_nmos w=28.5u l=1u ng=6         ; 1.5 x IREF pair
 XMST2 SXT VCN VSS VSS sg13_lv_nmos w=5.25u l=2u ng=1
 XMPT VBPT PKB VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1        ; park
 
-* VCP, CASCODE GATES: 15 UA
+* VCP, CASCODE GATES: 60 UA
+* 60 uA, not 15: VCP is parked at VDDA and carries M7/M8's gates (2 x 192u x 0.5u,
+* about 1.5 pF); at 15 uA its slew back to 0.49 V alone took about 70 ns at ss_hot
+* (bias_wake with the amplifier's real gate loads).
 * The upper device copies M9 at its gate-source drop plus VCP's own: in triode it
 * drops the headroom that M9 keeps in the amplifier.
-XMHC HC PDI VDDA VDDA sg13_lv_pmos w=2.7u l=0.13u ng=1        ; header copy, 16 um x 15 / 85
-XM9C ZC VCP HC VDDA sg13_lv_pmos w=4u l=0.5u ng=1            ; narrowed so ZC sits at M9's drain (1.02 V tt, 0.94 V ss_hot)
-XM7C VCP VCP ZC VDDA sg13_lv_pmos w=40u l=0.5u ng=4          ; M7 copy at 0.40 uA/um, gm/ID 19 (tables/gmid_pmos_tt.csv, L = 0.5 um)
-XMKC1 VCP PDIB KC VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XMKC2 KC PDIB SC VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XMSC1 SC VCN SXC VSS sg13_lv_nmos w=28.5u l=1u ng=6
-XMSC2 SXC VCN VSS VSS sg13_lv_nmos w=5.25u l=2u ng=1
+XMHC HC PDI VDDA VDDA sg13_lv_pmos w=11u l=0.13u ng=2        ; header copy, 16 um x 60 / 85
+XM9C ZC VCP HC VDDA sg13_lv_pmos w=16u l=0.5u ng=2           ; 4 x the 15 uA size, narrowed so ZC sits at M9's drain (1.02 V tt, 0.94 V ss_hot)
+XM7C VCP VCP ZC VDDA sg13_lv_pmos w=160u l=0.5u ng=16        ; M7 copy at 0.40 uA/um, gm/ID 19 (tables/gmid_pmos_tt.csv, L = 0.5 um)
+XMKC1 VCP PDIB KC VSS sg13_lv_nmos w=2u l=0.13u ng=1         ; 2 um for 60 uA
+XMKC2 KC PDIB SC VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XMSC1 SC VCN SXC VSS sg13_lv_nmos w=114u l=1u ng=24          ; 6 x IREF pair
+XMSC2 SXC VCN VSS VSS sg13_lv_nmos w=21u l=2u ng=4
 XMPC VCP PKB VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1
 
 * VBPREF, M9/M10 GATE AT (K-1) I_T/4: 20 UA
@@ -59,7 +62,7 @@ XMPR VBPREF PKB VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1
 * This MOS capacitor takes that charge back: its source and drain are on PDI, so its
 * channel forms as PDI falls and draws charge from VCN. It carries no DC current and in
 * PD its channel is off (VGS = VCN - VDDA < 0).
-XMQ PDI VCN PDI VSS sg13_lv_nmos w=56u l=1u ng=2             ; sinks' L, so its charge tracks theirs over corners; about 2 fC/um2 at VGS = VCN (gm/ID table, L = 1 um, tt: Cgg 7.3 fF/um, VGS - VT 0.27 V), 112 fC against the sinks at their gain-attempt-2 widths; trimmed 48-72 um in bias_wake at four corners, best 56 (ng = 4 read worse: 30 ns at ff_hot)
+XMQ PDI VCN PDI VSS sg13_lv_nmos w=94u l=1u ng=2             ; the sinks' L, so its charge tracks theirs over corners; width from sweeps in bias_wake at four corners with the amplifier's real gate loads: 88 um read 55 ns at ff_hot, 94 um 19 ns worst, 106 um 51 ns at ss_cold; at VCN = 0.45 V (tt) 6.9 fF per um, gm/(2 pi fT) from tables/gmid_nmos_tt.csv at L = 1 um, so 0.65 pF
 
 * PARK DRIVE
 * Falls slowly after PDI rises, so the sinks are cut before the lines are parked; rises

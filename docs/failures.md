@@ -74,17 +74,21 @@ Three failures met on the way. A first cut with M7/M8 at 288u and the mirror cas
 After the comparator's delayed clock enable and the CMFB's new preset switches were merged, the loop and cmloop benches at ss_cold stopped at the first time point ("Timestep too small; initial timepoint: trouble with node xdphi1.m", a bench driver's inner node; `signoff sim ... loop --corner ss_cold`), while the stage and wake benches at ss_cold ran. In PD the comparator's capacitor plates and the amplifier's inputs have no DC path, which leaves the operating point to gmin. Both decks now set rshunt = 1e12 ohm: with 1.5 pF that is a 1.5 s time constant, so the charge-defined PHI2 state that these benches rely on (R11) is unchanged over their microseconds. Both then ran at ss_cold: pm 83.8 deg, fp3_ratio 6.67, cm_pm 77.7 deg.
 
 ## Held output moved by the comparator's switches
-After the comparator's corner fixes (among them XMA2P widened to 8 um) and the CMFB's preset changes were merged, the stage's held change at ss_cold rose from 8.1 to 10.2 mV (own row hold, at most 10; `signoff sim signoff/hopra.toml stage --corner ss_cold`, schematic). Its samples showed a held change that grew with the output's magnitude (10.0 mV at +0.496 V, 5.6 mV at -0.496 V, 1.9 mV at +0.1 V), so a gain term of about 1.6 % plus about 2 mV of offset. The comparator read the pins: its P2 bottom switches (XMA2N/P, XMC2N/P) open when P2 falls, which clkgen holds until after S7 opens, so their channel charge landed on the held 1 pF pins, the PMOS half on the high pin and the NMOS half on the low one. The comparator now reads OP/ON inside S7 (circuits/hopra.spice): in P2 the 85 ohm S7 joins them, so it sees the same voltage and the amplifier the same load, and its charge goes to OP/ON, which S6 resets in P1. The held change at ss_cold fell to 5.0 mV (same bench and corner); at tt, ss_hot and ff_hot it reads 1.7, 2.2 and 4.8 mV (was 8.8, 7.1 and 7.7), and the stage's error and CM error at the four corners are unchanged within 0.1 mV.
+After the comparator's corner fixes (among them XMA2P widened to 8 um) and the CMFB's preset changes were merged, the stage's held change at ss_cold rose from 8.1 to 10.2 mV (own row hold, at most 10; `signoff sim signoff/hopra.toml stage --corner ss_cold`, schematic). Its samples showed a held change that grew with the output's magnitude (10.0 mV at +0.496 V, 5.6 mV at -0.496 V, 1.9 mV at +0.1 V), so a gain term of about 1.6 % plus about 2 mV of offset. The comparator read the pins: its P2 bottom switches (XMA2N/P, XMC2N/P) open when P2 falls, which clkgen holds until after S7 opens, so their channel charge landed on the held 1 pF pins, the PMOS half on the high pin and the NMOS half on the low one. The comparator now reads OP/ON inside S7 (circuits/hopra.spice): in P2 the 85 ohm S7 joins them, so it sees the same voltage and the amplifier the same load, and its charge goes to OP/ON, which S6 resets in P1. The held change at ss_cold fell to 5.0 mV (same bench and corner); at tt, ss_hot and ff_hot it read 1.7, 2.2 and 4.8 mV (was 8.8, 7.1 and 7.7), and the stage's error and CM error at the four corners moved by under 0.2 mV (these runs on commit 1decd40, before gain attempt 2). In the CI run of commit b1d8771, with gain attempt 2 merged, hold reads 0.2, 1.6, 3.0 and 4.8 mV at tt, ss_hot, ss_cold and ff_hot.
 
 ## Bias wake-up at ss_hot
 bias_wake read 47.6 ns at ss_hot against the architecture's 45 ns (tt 33.8, ss_cold 29.8, ff_hot 40.8; bias_wake bench, schematic), with VCP the last line back within 5 mV. The node waveforms of a copy of that deck showed that neither VCP's slew from VDDA nor the small-signal tail through XM7C and XM9C set the time. VCP was back near its value 5 ns after PDI fell, then undershot by 64 mV and returned with a 10-12 ns time constant. Every line returned with that same time constant, and so did VCN, the line that stays live in PD. When PDI falls, the cut devices join the three sinks' drains, at 0 V in PD, to the parked lines. The sinks leave deep triode, and their channel and gate-drain charge goes back onto VCN. VCN rose by 144 mV at ss_hot (121 to 192 mV over the corners) and decayed only through the IREF diode. The extra sink current then pulled VCP below its value, by about 1.5 times VCN's error. With the sinks' gates held at VCN's value in a debug copy, the whole block was back within 5 mV in 13.7 ns at ss_hot, so the slew and the VCP generator's own tail are well inside the budget.
 
 The fix is XMQ in circuits/bias.spice, an NMOS capacitor (32u/1u) with its gate on VCN and its source and drain on PDI. As PDI falls, its channel forms and takes back from VCN the charge that the sinks return. It is at the sinks' length so that its charge tracks theirs over corners. It carries no DC current, and in PD its channel is off. It was trimmed at 28, 32 and 36 um in copies of the bias_wake deck at all four corners. The best width was 30 to 34 um, and at 32 um VCN's first excursion is within 12 mV at every corner. Nothing else changed: the parking, the release path and the VCP generator are as before.
 
-After the fix, bias_wake reads 12.4 ns at tt, 13.4 at ss_hot, 15.3 at ss_cold and 10.0 at ff_hot (bias_wake bench, schematic). The line values match the old ones to within 0.02 mV at each corner, and bias_ion_ua is unchanged (51.6 uA at tt). The pd bench at ff_hot reads 157.3 nA, with the bias block's share at 3.50 nA, the same as before. XMQ adds about 0.23 pF to VCN (7.3 fF/um2, gm/ID table) and its gate charge to PDI's falling edge. On the whole stage (schematic) the figures are as follows. wake reads 200.5 ns at ss_hot (worst release offset 98.9 ns) and 199.5 ns at ff_hot (99.9 ns); both are still set by the phase grid, not by the bias. stage at tt reads max_err_mv 4.26, cm_err_mv 4.66 and hold_err_mv 8.65. power at tt reads 0.802 mW. Not run after the fix: wake at tt and ss_cold, stage at the other corners, and every other bench. The sweep covered this sizing only; if the sinks or the IREF pair change, XMQ should be trimmed again with the same deck.
+After the fix, bias_wake reads 12.4 ns at tt, 13.4 at ss_hot, 15.3 at ss_cold and 10.0 at ff_hot (bias_wake bench, schematic). The line values match the old ones to within 0.02 mV at each corner, and bias_ion_ua is unchanged (51.6 uA at tt). The pd bench at ff_hot reads 157.3 nA, with the bias block's share at 3.50 nA, the same as before. At 32 um XMQ added about 0.23 pF to VCN (7.3 fF per um of width, gm/(2 pi fT) from tables/gmid_nmos_tt.csv at L = 1 um) and its gate charge to PDI's falling edge. On the whole stage (schematic) the figures are as follows. wake reads 200.5 ns at ss_hot (worst release offset 98.9 ns) and 199.5 ns at ff_hot (99.9 ns); both are still set by the phase grid, not by the bias. stage at tt reads max_err_mv 4.26, cm_err_mv 4.66 and hold_err_mv 8.65. power at tt reads 0.802 mW. Not run after the fix: wake at tt and ss_cold, stage at the other corners, and every other bench. The sweep covered this sizing only; if the sinks or the IREF pair change, XMQ should be trimmed again with the same deck.
 
-When gain attempt 2 was merged, the IREF pair and the sinks about doubled in width, and XMQ at 32 um no longer balanced them: bias_wake read 44.0 ns at ss_hot. A sweep of XMQ's width at the four corners (bias_wake bench, schematic) read a worst of 35.2 ns at 48 um, 28.6 at 52, 20.2 at 56, 27.1 at 60, 32.2 at 64 and 45.6 (missed, ss_hot) at 72. XMQ is now 56u/1u (ng = 2; ng = 4 at the same width read 30.0 ns at ff_hot): 11.9 ns at tt, 11.5 at ss_hot, 20.2 at ss_cold and 9.5 at ff_hot. The sharp optimum says the balance is one of charge between devices of one type and length; a change to the sinks or the IREF pair needs the same sweep again.
+When gain attempt 2 was merged, the IREF pair and the sinks about doubled in width, and XMQ at 32 um no longer balanced them: bias_wake read 44.0 ns at ss_hot. A sweep of XMQ's width at the four corners (bias_wake bench, schematic) read a worst of 35.2 ns at 48 um, 28.6 at 52, 20.2 at 56, 27.1 at 60, 32.2 at 64 and 45.6 (missed, ss_hot) at 72. XMQ is now 56u/1u (ng = 2; ng = 4 at the same width read 30.0 ns at ff_hot): 11.9 ns at tt, 11.5 at ss_hot, 20.2 at ss_cold and 9.5 at ff_hot. The optimum is sharp, so a change to the sinks or the IREF pair needs the same sweep again. At 56 um XMQ adds about 0.39 pF to VCN (6.9 fF per um of width at VGS = 0.45 V, gm/(2 pi fT) from tables/gmid_nmos_tt.csv, L = 1 um). The pd bench at ff_hot then read 149.2 nA, bias share 3.4 nA, and the CI run of commit b1d8771 gave the same bias_wake and pd figures.
 
 ## make demo stopped on the hold figure at tt
 After the comparator moved to OP/ON and gain attempt 2 was merged, the held change at tt read 0.20 mV, and `signoff sim signoff/hopra.toml stage --corner tt` (run by `make demo`) took a figure that small for one printed without its unit's prefix: row hold "not measured", exit 1, so no plot. The whole `signoff run` of the same commit had judged the row met (worst 4.82 mV at ff_hot). The figure is printed in mV; the stage bench now lists hold_err_mv in as_printed, and `make demo` runs through.
+
+## bias_wake loaded the bias lines with a fraction of the amplifier's gates
+Read again at review, the bias_wake bench's load devices were not the amplifier's: M0 at 40u (the amplifier's is 104u), M5/M6 at 20u x 0.5u (240u x 1.5u), XM11/XM12 at 10u x 0.5u (120u x 1u), M7/M8 at 20u x 0.5u (192u x 0.5u). They had been smaller than the amplifier's devices from the first cut, and gain attempt 2 widened the gap. Every bias_wake figure above, XMQ's two trims among them, was read on that light load; the stage's wake row, which runs the whole macro, was not affected. With the amplifier's real sizes in the bench (and M9/M10 at 100u x 0.2u straight on VBPREF, heavier than the PRE switch path) bias_wake read 61.3 ns at tt, 69.3 at ss_hot, 62.1 at ss_cold and 58.2 at ff_hot (bias_wake, schematic), against 45. VCP was last: parked at VDDA, it carries about 1.5 pF of M7/M8 gate, and 15 uA slews it back to 0.49 V in about 70 ns.
+Fix: the VCP branch runs at 60 uA (header, XM9C, XM7C and its sink four times wider, the cut devices 2 um), which costs about 45 uA at 1.2 V. Its sink at six times the IREF pair returns more charge to VCN when PD falls, and VCN, now carrying M5, M6, XM11 and XM12 (about 7 pF), can only recover through the 10 uA IREF diode, so XMQ was swept again on the corrected bench: 88 um read a worst of 55.4 ns (ff_hot), 94 um 19.1 ns (ss_cold), 100 um 30.9, 106 um 51.2, 112 um 65.8 and 118 um 77.2 ns. At 94u/1u bias_wake reads 14.9 ns at tt, 16.7 at ss_hot, 19.1 at ss_cold and 12.6 at ff_hot; the line values moved by at most 2.2 mV (VCP at ss_hot), the block draws 100 uA active at ss_hot (bias_ion_ua) and its PD share in this bench is 6.0 nA at ff_hot. The width window that meets the row is only about +-6 %, so the balance of XMQ against the sinks depends on their matching; a wake-up that does not rest on that balance (VCP parked near its working value, or a brief release boost) is the better fix and is not built. The whole-macro figures after this change are those of the CI run named in the README.
 
