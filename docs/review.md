@@ -7,7 +7,7 @@ The plan was reviewed before any circuit existed. Each finding below has the tes
 | Tag | Failing case | Fix | Test or run | State |
 |---|---|---|---|---|
 | R1 | CMFB preset from a PMOS line that is off in PD; the output CM needs 0.6-1.7 us to recover | VCMCTL belongs to the CMFB; PRE holds the sampling configuration until the end of the first complete PHI1; presets from live lines | wake bench (phases after each PHI edge, worst refined to 1 ns), stage bench PD cycle, function_cm row | shown: wake 199.5 ns tt, 200.5 ss_hot, 200.5 ss_cold, 199.5 ff_hot in the CI run of commit 49e149c (ff_hot read 299.6 ns on the wake bench before the CMFB's preset switches were resized); function_cm worst 10.9 mV (ss_cold), met at all four corners (the CI run of commit 49e149c) |
-| R2 | Parked PMOS lines fight live NMOS sinks in PD (30-500 uA) | Each PMOS branch cut at its NMOS sink first, then parked at VDDA | pd bench, share of each block; bias_wake bench (own row bias_wake, the architecture's 45 ns budget) | shown: pd at ff_hot, bias share 3.4 nA of 149.2 nA; the parked lines back within 5 mV in BWFIG (bias_wake, with the amplifier's real gate loads since commit BWCOMMIT; the earlier bench loaded the lines with a fraction of them, docs/failures.md) |
+| R2 | Parked PMOS lines fight live NMOS sinks in PD (30-500 uA) | Each PMOS branch cut at its NMOS sink first, then parked at VDDA | pd bench, share of each block; bias_wake bench (own row bias_wake, the architecture's 45 ns budget) | shown: pd at ff_hot, bias share 3.4 nA of 149.2 nA; the parked lines back within 5 mV in 14.9 ns tt, 16.7 ss_hot, 19.1 ss_cold, 12.6 ff_hot (bias_wake, with the amplifier's real gate loads since commit b3647e3; the earlier bench loaded the lines with a fraction of them, docs/failures.md) |
 | R3 | Clocks running in PD toggle the first VDDA stage | Every clock input blocked by PDI at its first VDDA gate, TCLK also by TEST_EN | pd bench with PHI1, PHI2 and TCLK running | shown: pd at ff_hot with PHI1, PHI2 and TCLK running, 149.2 nA (limit 200; CI run of commit 49e149c); clkgen share 93.0 nA, over the architecture's 25 nA budget |
 | R4 | Wide long-L devices off only by VGS = 0 leak 0.2-2 uA | Minimum-L headers; two off devices in series or one narrow minimum-L device in every path | tables/leakage.csv, pd bench per block | shown: tables/leakage.csv; pd shares at ff_hot: clkgen 93.0, core 36.3, comp 9.9, scnet 6.5, bias 3.4 nA (CI run of commit 49e149c) |
 | R5 | Single-ended threshold leaves 12.5 mV against offset and CM error | Differential threshold, CM-free; precheck in the sequencer | comp_th bench (threshold and CM spread); testmode bench and precheck in a later part | shown: comp_th threshold error 1.4 mV tt, 0.6 ss_hot, 1.4 ss_cold, 0.9 ff_hot, CM spread at most 1 mV (own row comp_threshold, at most 10 mV); testmode and precheck in a later part |
