@@ -1,23 +1,23 @@
 # Design review
 
-The plan was reviewed before any circuit existed. Each finding below has the test or run that shows it, and its state in the current schematic. "Shown" means a run of the named bench printed the behaviour; "measured, missed" means the bench ran and the figure is outside its target; "later part" means the block it needs is not built yet and the item stands in signoff/pending. Every figure in a state is from a schematic simulation; where a state names no other run, it is from the CI run of commit b1d8771 (`.ci/run`, `signoff run signoff/hopra.toml` whole), whose figures equal those of the run of commit 49e149c. Figures said to be from before a fix name their bench and corner and were read in earlier `signoff sim` runs.
+The plan was reviewed before any circuit existed. Each finding below has the test or run that shows it, and its state in the current schematic. "Shown" means a run of the named bench printed the behaviour; "measured, missed" means the bench ran and the figure is outside its target; "later part" means the block it needs is not built yet and the item stands in signoff/pending. Every figure in a state is from a schematic simulation; where a state names no other run, it is from the CI run of commit bcd76b1 (`.ci/run`, `signoff run signoff/hopra.toml` whole). Figures said to be from before a fix name their bench and corner and were read in earlier `signoff sim` runs.
 
 ## First review (findings R1 to R13)
 
 | Tag | Failing case | Fix | Test or run | State |
 |---|---|---|---|---|
-| R1 | CMFB preset from a PMOS line that is off in PD; the output CM needs 0.6-1.7 us to recover | VCMCTL belongs to the CMFB; PRE holds the sampling configuration until the end of the first complete PHI1; presets from live lines | wake bench (phases after each PHI edge, worst refined to 1 ns), stage bench PD cycle, function_cm row | shown: wake 199.5 ns tt, 200.5 ss_hot, 200.5 ss_cold, 199.5 ff_hot in the CI run of commit 49e149c (ff_hot read 299.6 ns on the wake bench before the CMFB's preset switches were resized); function_cm worst 10.9 mV (ss_cold), met at all four corners (the CI run of commit 49e149c) |
-| R2 | Parked PMOS lines fight live NMOS sinks in PD (30-500 uA) | Each PMOS branch cut at its NMOS sink first, then parked at VDDA | pd bench, share of each block; bias_wake bench (own row bias_wake, the architecture's 45 ns budget) | shown: pd at ff_hot, bias share 3.4 nA of 149.2 nA; the parked lines back within 5 mV in 14.9 ns tt, 16.7 ss_hot, 19.1 ss_cold, 12.6 ff_hot (bias_wake, with the amplifier's real gate loads since commit b3647e3; the earlier bench loaded the lines with a fraction of them, docs/failures.md) |
-| R3 | Clocks running in PD toggle the first VDDA stage | Every clock input blocked by PDI at its first VDDA gate, TCLK also by TEST_EN | pd bench with PHI1, PHI2 and TCLK running | shown: pd at ff_hot with PHI1, PHI2 and TCLK running, 149.2 nA (limit 200; CI run of commit 49e149c); clkgen share 93.0 nA, over the architecture's 25 nA budget |
-| R4 | Wide long-L devices off only by VGS = 0 leak 0.2-2 uA | Minimum-L headers; two off devices in series or one narrow minimum-L device in every path | tables/leakage.csv, pd bench per block | shown: tables/leakage.csv; pd shares at ff_hot: clkgen 93.0, core 36.3, comp 9.9, scnet 6.5, bias 3.4 nA (CI run of commit 49e149c) |
+| R1 | CMFB preset from a PMOS line that is off in PD; the output CM needs 0.6-1.7 us to recover | VCMCTL belongs to the CMFB; PRE holds the sampling configuration until the end of the first complete PHI1; presets from live lines | wake bench (phases after each PHI edge, worst refined to 1 ns), stage bench PD cycle, function_cm row | shown: wake 199.5 ns tt, 200.5 ss_hot, 200.5 ss_cold, 199.5 ff_hot (ff_hot read 299.6 ns on the wake bench before the CMFB's preset switches were resized); function_cm worst 10.5 mV (ss_cold), met at all four corners |
+| R2 | Parked PMOS lines fight live NMOS sinks in PD (30-500 uA) | Each PMOS branch cut at its NMOS sink first, then parked at VDDA | pd bench, share of each block; bias_wake bench (own row bias_wake, the architecture's 45 ns budget) | shown: pd at ff_hot, bias share 3.9 nA of 149.9 nA; the parked lines back within 5 mV in 14.9 ns tt, 16.7 ss_hot, 19.1 ss_cold, 12.6 ff_hot (bias_wake, with the amplifier's real gate loads since commit b3647e3; the earlier bench loaded the lines with a fraction of them, docs/failures.md) |
+| R3 | Clocks running in PD toggle the first VDDA stage | Every clock input blocked by PDI at its first VDDA gate, TCLK also by TEST_EN | pd bench with PHI1, PHI2 and TCLK running | shown: pd at ff_hot with PHI1, PHI2 and TCLK running, 149.9 nA (limit 200); clkgen share 93.2 nA, over the architecture's 25 nA budget |
+| R4 | Wide long-L devices off only by VGS = 0 leak 0.2-2 uA | Minimum-L headers; two off devices in series or one narrow minimum-L device in every path | tables/leakage.csv, pd bench per block | shown: tables/leakage.csv; pd shares at ff_hot: clkgen 93.2, core 36.3, comp 9.9, scnet 6.5, bias 3.9 nA |
 | R5 | Single-ended threshold leaves 12.5 mV against offset and CM error | Differential threshold, CM-free; precheck in the sequencer | comp_th bench (threshold and CM spread); testmode bench and precheck in a later part | shown: comp_th threshold error 1.4 mV tt, 0.6 ss_hot, 1.4 ss_cold, 0.9 ff_hot, CM spread at most 1 mV (own row comp_threshold, at most 10 mV); testmode and precheck in a later part |
 | R6 | Asynchronous PD release spreads the count over a PHI period | Sequencer releases PD a fixed number of cycles after a synchronised P1S edge | testmode bench swept over the TCLK-PHI offset, in a later part | later part (sequencer) |
-| R7 | Mirror pole against offset | Mirrors near L = 0.2 um, gate node <= 0.1 pF | loop bench fp3_ratio, offset bench | shown: fp3_ratio 4.38-4.79 at the four corners (at least 3); offset sigma 1.52 mV over 40 samples at tt (at most 4) (CI run of commit 49e149c) |
-| R8 | Minimum-L transmission gates at mid-rail reach 10 kohm at ss_cold | Long-channel NMOS beside the PMOS, resistances sized at ss_cold | scnet_ron bench at ss_cold; loop bench through the real switches | shown: scnet_ron at the four corners, worst S1 + SWAP 1243, S2 899, S4 1243, S5 622, S7 86 ohm, all in budget; loop through the real switches, pm 76.2-77.2 deg (CI run of commit 49e149c) |
-| R9 | Shorting the pins in PHI1 halves the settling step | S6 shorts OP/ON only; S7 joins the pins on P2H | settle bench prints the step at the pins | shown: settle prints the step at the pins, 0.985-0.996 V at the four corners; settle 22.9-28.6 ns (CI run of commit 49e149c) |
-| R10 | Unequal slew dips the output CM below the stack's floor | M9/M10 at L <= 0.5 um, Cc sized against their gates, dip and recovery budgeted | settle bench prints the CM dip and its recovery; cm_pm row | shown: settle prints a CM dip of 136-145 mV recovering in 12.6-14.8 ns; cm_pm 79.1-82.1 deg (CI run of commit 49e149c) |
+| R7 | Mirror pole against offset | Mirrors near L = 0.2 um, gate node <= 0.1 pF | loop bench fp3_ratio, offset bench | shown: fp3_ratio 4.02-4.69 at the four corners (at least 3); offset sigma 1.52 mV over 40 samples at tt (at most 4) |
+| R8 | Minimum-L transmission gates at mid-rail reach 10 kohm at ss_cold | Long-channel NMOS beside the PMOS, resistances sized at ss_cold | scnet_ron bench at ss_cold; loop bench through the real switches | shown: scnet_ron at the four corners, worst S1 + SWAP 1243, S2 899, S4 1243, S5 622, S7 86 ohm, all in budget; loop through the real switches, pm 76.2-77.1 deg |
+| R9 | Shorting the pins in PHI1 halves the settling step | S6 shorts OP/ON only; S7 joins the pins on P2H | settle bench prints the step at the pins | shown: settle prints the step at the pins, 0.985-0.996 V at the four corners; settle 23.0-28.6 ns |
+| R10 | Unequal slew dips the output CM below the stack's floor | M9/M10 at L <= 0.5 um, Cc sized against their gates, dip and recovery budgeted | settle bench prints the CM dip and its recovery; cm_pm row | shown: settle prints a CM dip of 136-145 mV recovering in 12.3-14.1 ns; cm_pm 77.8-81.0 deg |
 | R11 | No DC path in PHI2, so .op/.ac is meaningless | Static residues with the clock stopped in PHI2; AC about a transient operating point held by bench-side teraohm paths | gain, loop and cmloop benches print their operating points | shown: gain, loop and cmloop print cm_out and vcmctl of the transient operating point they use |
-| R12 | The wake bench dominates CI time | Phases at the cliffs plus a few mid-phase points; faults on short benches | CI wall time in the README | measured: `.ci/run` on a clean clone of commit b1d8771 took 1629 s for `make test` (1739 s on commit 49e149c) (spec 1610 s with signoff's simulations running side by side on 8 cores, faults 17 s), inside the 30 minutes CI aims at; the wake bench's own share was not timed apart |
+| R12 | The wake bench dominates CI time | Phases at the cliffs plus a few mid-phase points; faults on short benches | CI wall time in the README | measured: `.ci/run` on a clean clone of commit bcd76b1 took 1631 s for `make test` (1629 s on b1d8771, 1739 s on 49e149c) (spec 1610 s with signoff's simulations running side by side on 8 cores, faults 17 s), inside the 30 minutes CI aims at; the wake bench's own share was not timed apart |
 | R13 | Pins keep the precheck's sample through PD | S7 closed and OP/ON at VCMO while PRE is high | stage bench PD cycle (pins at VCMO in PD); testmode bench in a later part | shown for the differential: the stage plot (docs/stage_tt.png) holds 0 V differential through the PD cycle; the pins' CM in PD is not printed; testmode in a later part |
 
 ## Second review (cases 1 to 6, read from the plan and the specification)
@@ -28,7 +28,7 @@ The second review was written by reading the plan and the specification; nothing
 |---|---|---|---|---|
 | 1 | A two-pair StrongARM balances only for small inputs; at full swing its threshold sits near 0.68 V, not 2 (VTEST - VCMO) = 0.475 V, so good parts would fail the precheck | fixed: the comparator subtracts VTEST - VCMO on cap_cmim capacitors refreshed in PHI1 and decides with one input pair, used in PHI2 only | comp_th bench (threshold at output CM 0.52, 0.57, 0.62 V), own row comp_threshold | fixed and measured: comp_th threshold error 0.6-1.4 mV at the four corners (was 20.4 mV at ss_hot before the comparator's clock waited for its plates to settle) |
 | 2 | A CMP = 1 left by the last test survives a power-down, so a stage that never woke could pass | the latch half is fixed: PDI clears the CMP latch (own row comp_pd_reset on the comp_run bench, and the planted fault comp_latch_reset_unwired); the sequencer half (count only from CMP low; PD_SEQ replaces PD while TEST_EN is high) is not built yet and stands in signoff/pending under sequencer | comp_run bench | latch: comp_pd_reset met at the four corners (CMP under 7 uV after PDI); the planted fault fails it; sequencer half not built yet |
-| 3 | With VDDD below VDDA the first VDDA gate that takes PD is half on, and the pd row ran only at VDDD = 1.32 V | fixed: PD and PD_SEQ enter VDDA through cross-coupled level shifters; the pd bench runs again at VDDD = 1.08 V and prints the larger current | pd bench at ff_hot (both VDDD runs printed), clkgen_ls bench | fixed: pd at ff_hot prints 149.17 nA at VDDD = 1.32 V and 149.21 nA at 1.08 V, and reports the larger |
-| 4 | The output held through PHI1 moves by tens of mV when S7 opens, and no row read it | fixed: S7 opens before S5 and the CMFB's P2 switches, P2HB is aligned with P2H, the S7 dummies turn on after S7 is off, and the comparator reads OP/ON inside S7 so that its P2 switches' charge stays off the held pins; the stage bench prints hold_err_mv, held to 10 mV by the own row hold | stage bench, row hold | fixed: hold_err 0.2 mV tt, 1.6 ss_hot, 3.0 ss_cold, 4.8 ff_hot (at most 10). Before the comparator was moved to OP/ON it read 8.8, 7.1, 10.2 (missed) and 7.7 mV (stage bench, `signoff sim` at each corner on commit e74ead9) |
+| 3 | With VDDD below VDDA the first VDDA gate that takes PD is half on, and the pd row ran only at VDDD = 1.32 V | fixed: PD and PD_SEQ enter VDDA through cross-coupled level shifters; the pd bench runs again at VDDD = 1.08 V and prints the larger current | pd bench at ff_hot (both VDDD runs printed), clkgen_ls bench | fixed: pd at ff_hot prints 149.88 nA at VDDD = 1.32 V and 149.86 nA at 1.08 V, and reports the larger |
+| 4 | The output held through PHI1 moves by tens of mV when S7 opens, and no row read it | fixed: S7 opens before S5 and the CMFB's P2 switches, P2HB is aligned with P2H, the S7 dummies turn on after S7 is off, and the comparator reads OP/ON inside S7 so that its P2 switches' charge stays off the held pins; the stage bench prints hold_err_mv, held to 10 mV by the own row hold | stage bench, row hold | fixed: hold_err 0.2 mV tt, 1.7 ss_hot, 3.0 ss_cold, 4.8 ff_hot (at most 10). Before the comparator was moved to OP/ON it read 8.8, 7.1, 10.2 (missed) and 7.7 mV (stage bench, `signoff sim` at each corner on commit e74ead9) |
 | 5 | The switch resistances allowed in R8 leave about 9 mV of the previous sample after a full-scale reversal | fixed: S2 <= 1 kohm and S4 <= 2 kohm at ss_cold (own rows ron_s2, ron_s4), and the stage bench alternates -0.25 and +0.25 V on successive samples | scnet_ron bench, stage bench | fixed: scnet_ron at ss_cold S2 641 ohm, S4 1243 ohm (worst over corners S2 899 ohm at ss_hot); stage max_err 3.3-5.2 mV over the four corners with the reversals |
 | 6 | The precheck may read CMP in the dip at the start of PHI2 and reject a good part | not built yet: the rule (read CMP at a fixed cycle near the end of PHI2, timed from the synchronised P1S edge) stands in the sequencer's entry of signoff/pending | testmode bench, in a later part | not built yet |
