@@ -1,9 +1,11 @@
 PYTHON ?= python3
 CONFIG := signoff/hopra.toml
+DESIGN := sweeps/design.toml
 CORNER ?= tt
 BENCH ?= stage
+JOBS ?= 4
 
-.PHONY: setup tables demo sim test pending results clean
+.PHONY: setup tables demo sim crossings test pending results clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -11,9 +13,24 @@ setup:
 tables:
 	$(PYTHON) tables/gmid.py
 
-# one bench at one corner, while designing
+# one bench at one corner, while designing: every bench of signoff/hopra.toml and the designer decks
 sim:
-	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+	signoff sim $(DESIGN) $(BENCH) --corner $(CORNER)
+
+# each block's shortest bench at the crossings that the sign-off corners miss, recorded in docs/crossings.md
+CROSS_ALL := ss_hv_cold ff_lv_hot ff_lv_cold ss_hot_pbcs ss_cold_pbcs ff_hot_pwcs
+CROSS_SKEW := sf_cold fs_cold sf_hot fs_hot
+CROSS_BENCHES := loop gain cmloop bias_wake scnet_ron clkgen_phase comp_th comp_run
+CROSS_SWITCHES := scnet_ron clkgen_phase comp_th comp_run
+comma := ,
+space := $(empty) $(empty)
+crossings: setup
+	rm -rf build/crossings
+	for c in $(CROSS_ALL); do signoff sim sweeps/crossings.toml $(CROSS_BENCHES) --corner $$c -j $(JOBS) --out build/crossings/$$c || echo "crossings: signoff sim at $$c exited non-zero"; done
+	for c in $(CROSS_SKEW); do signoff sim sweeps/crossings.toml $(CROSS_SWITCHES) --corner $$c -j $(JOBS) --out build/crossings/$$c || echo "crossings: signoff sim at $$c exited non-zero"; done
+	$(PYTHON) docs/crossings.py "\`make crossings\` on commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with uncommitted changes') ($$(date -u +%F))" \
+	  "$(subst $(space),$(comma),$(CROSS_BENCHES)):$(subst $(space),$(comma),$(CROSS_ALL))" \
+	  "$(subst $(space),$(comma),$(CROSS_SWITCHES)):$(subst $(space),$(comma),$(CROSS_SKEW))"
 
 # the stage at tt, and a plot of its output
 demo: setup
