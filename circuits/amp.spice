@@ -9,11 +9,25 @@ XMH0 HS0 PDI VDDA VDDA sg13_lv_pmos w=26u l=0.13u ng=5       ; 15 mV at 190 uA, 
 XM0 TAIL VBPT HS0 VDDA sg13_lv_pmos w=104u l=0.5u ng=8       ; I_T 190 uA at 1.8 uA/um, gm/ID 12 (table, L = 0.5 um)
 
 * INPUT HALVES
-* Bulk on the common source, so the four halves share one well.
-XM1A FB XP TAIL TAIL sg13_lv_pmos w=144u l=0.2u ng=24        ; I_T/4 at 0.34 uA/um, gm/ID 23 (tables/gmid_pmos_tt.csv, L = 0.2 um)
-XM1B G3 XP TAIL TAIL sg13_lv_pmos w=144u l=0.2u ng=24
-XM2A FA XN TAIL TAIL sg13_lv_pmos w=144u l=0.2u ng=24
-XM2B G4 XN TAIL TAIL sg13_lv_pmos w=144u l=0.2u ng=24
+* Bulk on the common source, so the four halves share one well. Each half is four
+* units of 36u ng=6 (144u ng=24 in all), one in every row and column of the
+* common-centroid array.
+XM1A_1 FB XP TAIL TAIL sg13_lv_pmos w=36u l=0.2u ng=6        ; I_T/4 at 0.34 uA/um, gm/ID 23 (tables/gmid_pmos_tt.csv, L = 0.2 um)
+XM1A_2 FB XP TAIL TAIL sg13_lv_pmos w=36u l=0.2u ng=6
+XM1A_3 FB XP TAIL TAIL sg13_lv_pmos w=36u l=0.2u ng=6
+XM1A_4 FB XP TAIL TAIL sg13_lv_pmos w=36u l=0.2u ng=6
+XM1B_1 G3 XP TAIL TAIL sg13_lv_pmos w=36u l=0.2u ng=6
+XM1B_2 G3 XP TAIL TAIL sg13_lv_pmos w=36u l=0.2u ng=6
+XM1B_3 G3 XP TAIL TAIL sg13_lv_pmos w=36u l=0.2u ng=6
+XM1B_4 G3 XP TAIL TAIL sg13_lv_pmos w=36u l=0.2u ng=6
+XM2A_1 FA XN TAIL TAIL sg13_lv_pmos w=36u l=0.2u ng=6
+XM2A_2 FA XN TAIL TAIL sg13_lv_pmos w=36u l=0.2u ng=6
+XM2A_3 FA XN TAIL TAIL sg13_lv_pmos w=36u l=0.2u ng=6
+XM2A_4 FA XN TAIL TAIL sg13_lv_pmos w=36u l=0.2u ng=6
+XM2B_1 G4 XN TAIL TAIL sg13_lv_pmos w=36u l=0.2u ng=6
+XM2B_2 G4 XN TAIL TAIL sg13_lv_pmos w=36u l=0.2u ng=6
+XM2B_3 G4 XN TAIL TAIL sg13_lv_pmos w=36u l=0.2u ng=6
+XM2B_4 G4 XN TAIL TAIL sg13_lv_pmos w=36u l=0.2u ng=6
 
 * MIRROR A, 1:3 INTO FA
 XM11 G3 VCN D3B VSS sg13_lv_nmos w=120u l=1u ng=12           ; M5's VGS at half its current (0.37 uA/um, VGS 0.24 V, tables/gmid_nmos_tt.csv, L = 1 um), so D3B sits at FA
@@ -36,8 +50,11 @@ XM4A3 FB G4 VSS VSS sg13_lv_nmos w=8u l=0.4u ng=2
 * each sits near the edge of saturation there instead of deep in triode.
 * L = 1.5 um: its gate capacitance sits on FA, and at 2 um it cost the loop most of
 * its phase margin (docs/failures.md).
-XM5 ON VCN FA VSS sg13_lv_nmos w=240u l=1.5u ng=24           ; 85 uA at 0.35 uA/um, gm/ID 22, gm/gds 27 (tables/gmid_nmos_tt.csv, between L = 1 and 2 um)
-XM6 OP VCN FB VSS sg13_lv_nmos w=240u l=1.5u ng=24
+* Each is two units of 120u ng=12 (240u ng=24 in all), cross-coupled in the layout.
+XM5_1 ON VCN FA VSS sg13_lv_nmos w=120u l=1.5u ng=12         ; 85 uA at 0.35 uA/um, gm/ID 22, gm/gds 27 (tables/gmid_nmos_tt.csv, between L = 1 and 2 um)
+XM5_2 ON VCN FA VSS sg13_lv_nmos w=120u l=1.5u ng=12
+XM6_1 OP VCN FB VSS sg13_lv_nmos w=120u l=1.5u ng=12
+XM6_2 OP VCN FB VSS sg13_lv_nmos w=120u l=1.5u ng=12
 
 * PMOS CASCODES
 XM7 ON VCP SA VDDA sg13_lv_pmos w=192u l=0.5u ng=16          ; 0.44 uA/um, gm/ID 19 (tables/gmid_pmos_tt.csv, L = 0.5 um)
@@ -48,14 +65,5 @@ XM9 SA VCMCTL HA VDDA sg13_lv_pmos w=100u l=0.2u ng=10       ; 85 uA at 0.85 uA/
 XM10 SB VCMCTL HB VDDA sg13_lv_pmos w=100u l=0.2u ng=10
 XMH9 HA PDI VDDA VDDA sg13_lv_pmos w=16u l=0.13u ng=4        ; 11 mV at 85 uA
 XMH10 HB PDI VDDA VDDA sg13_lv_pmos w=16u l=0.13u ng=4
-
-* WIRING
-Cw_g3 G3 VSS 20f
-Cw_g4 G4 VSS 20f
-Cw_fa FA VSS 10f
-Cw_fb FB VSS 10f
-Cw_tail TAIL VSS 10f
-Cw_sa SA VSS 5f
-Cw_sb SB VSS 5f
 
 .ends

@@ -49,10 +49,4 @@ XMPNP ON PREB VCMO VDDA sg13_lv_pmos w=24u l=0.2u ng=4
 XMPCN VCMCTL PRE VBPREF VSS sg13_lv_nmos w=1u l=0.5u ng=1    ; nearly off at 0.85 V; kept small, its charge also lands on VCMCTL
 XMPCP VCMCTL PREB VBPREF VDDA sg13_lv_pmos w=2u l=0.2u ng=1  ; within 1 mV of VBPREF 50 ns after release (wake, ff_hot)
 
-* WIRING
-Cw_ra1 RA1 VSS 2f
-Cw_ra2 RA2 VSS 2f
-Cw_rb1 RB1 VSS 2f
-Cw_rb2 RB2 VSS 2f
-
 .ends

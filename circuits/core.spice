@@ -3,7 +3,4 @@
 XAMP XP XN OP ON VCMCTL VBPT VCN VCP PDI VDDA VSS hopra_amp
 XCMFB OP ON VCMCTL VCMO VBPREF P1 P1B P2 P2B PRE PREB VDDA VSS hopra_cmfb
 
-* AMPLIFIER TO CMFB
-Cw_vcmctl VCMCTL VSS 10f
-
 .ends

@@ -1,0 +1,412 @@
+"""Layout of hopra_core (amplifier and CMFB) as one cell: build/layout/hopra_core.gds."""
+import json
+import os
+import subprocess
+from pathlib import Path
+
+import gdstk
+
+ROOT = Path(__file__).resolve().parent.parent
+BUILD = ROOT / "build" / "layout"
+GRID = 0.005
+
+ACTIV, POLY, CONT, M1, PSD, NWELL = (1, 0), (5, 0), (6, 0), (8, 0), (14, 0), (31, 0)
+VIA1, M2, VIA2, M3, VIA3, M4, VIA4, M5 = (19, 0), (10, 0), (29, 0), (30, 0), (49, 0), (50, 0), (66, 0), (67, 0)
+TV1, TM1 = (125, 0), (126, 0)
+METALS = {1: M1, 2: M2, 3: M3, 4: M4, 5: M5}
+VIAS = {1: VIA1, 2: VIA2, 3: VIA3, 4: VIA4}
+PIN3 = (30, 2)
+
+PITCH = 0.6          # track and trunk pitch
+GAP = 0.8            # activ to activ inside a row
+MARGIN = 0.9         # row content to guard band
+PTAP, NTAP = 0.6, 1.0  # band widths; an n tap is kept 1 um wide
+
+top = gdstk.Cell("hopra_core")
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 4)
+
+
+def rect(layer, x0, y0, x1, y1):
+    x0, x1 = sorted((snap(x0), snap(x1)))
+    y0, y1 = sorted((snap(y0), snap(y1)))
+    top.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
+
+
+def square(layer, x, y, size):
+    rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def stack(x, y, low, high, pad=0.4):
+    """Vias from metal low to metal high at one point, with pads on the metals between."""
+    for level in range(low, high):
+        square(VIAS[level], x, y, 0.19)
+        if level > low:
+            square(METALS[level], x, y, pad)
+
+
+# DEVICES
+class Device:
+    def __init__(self, name, pcell, w, l, ng, stripes, gate):
+        self.name, self.pcell, self.gate = name, pcell, gate
+        self.w, self.l, self.ng = w, l, ng
+        self.stripes = stripes.split() if isinstance(stripes, str) else stripes
+        self.key = f"{pcell}_{w}_{l}_{ng}".replace(".", "p")
+        assert len(self.stripes) == ng + 1, name
+
+
+def nmos(name, w, l, ng, stripes, gate):
+    return Device(name, "nmos", w, l, ng, stripes, gate)
+
+
+def pmos(name, w, l, ng, stripes, gate):
+    return Device(name, "pmos", w, l, ng, stripes, gate)
+
+
+def alternate(source, drain, ng):
+    return [source if k % 2 == 0 else drain for k in range(ng + 1)]
+
+
+def draw_pcells(keys):
+    """Each distinct device once, through the kit's PCells, into build/layout/pcells."""
+    folder = BUILD / "pcells"
+    folder.mkdir(parents=True, exist_ok=True)
+    entries = []
+    for key, (pcell, params) in keys.items():
+        entries.append({"key": key, "pcell": pcell, "params": params, "gds": str(folder / f"{key}.gds")})
+    spec = folder / "devices.json"
+    spec.write_text(json.dumps(entries, indent=1))
+    env = dict(os.environ, KLAYOUT_PATH=os.environ.get("KLAYOUT_PATH", f"{os.environ['PDK_ROOT']}/ihp-sg13g2/libs.tech/klayout"))
+    subprocess.run(["klayout", "-zz", "-rd", f"devices={spec}", "-r", str(ROOT / "layout" / "pcells.py")], check=True, env=env)
+    cells = {}
+    for entry in entries:
+        source = gdstk.read_gds(entry["gds"])
+        cell = next(c for c in source.cells if c.name == entry["key"])
+        for label in list(cell.labels):
+            cell.remove(label)
+        cells[entry["key"]] = cell
+    return cells
+
+
+class Shape:
+    """What core.py needs of a drawn device: S/D stripe centres, gate fingers, activ box."""
+    def __init__(self, cell):
+        def boxes(layer):
+            found = set()
+            for polygon in cell.polygons:
+                if (polygon.layer, polygon.datatype) == layer:
+                    (x0, y0), (x1, y1) = polygon.bounding_box()
+                    found.add((snap(x0), snap(y0), snap(x1), snap(y1)))
+            return sorted(found)
+        active = max(boxes(ACTIV), key=lambda b: (b[2] - b[0]) * (b[3] - b[1]))
+        self.width, self.height = active[2] - active[0], active[3] - active[1]
+        self.fingers = sorted({(b[0], b[2]) for b in boxes(POLY)})
+        self.stripes = sorted({snap((b[0] + b[2]) / 2) for b in boxes(M1) if b[3] - b[1] >= min(self.height, 0.3) - 0.01})
+
+
+# ROWS
+class Row:
+    """Devices side by side on one baseline. tracks: {net: y} for S/D nets (metal2, over or
+    below the activ), gates: {net: index} for the gate tracks above the tallest device."""
+    def __init__(self, name, devices, tracks, gates, gap=GAP):
+        self.name, self.devices, self.tracks, self.gates, self.gap = name, devices, tracks, gates, gap
+
+    def size(self, shapes):
+        self.shapes = [shapes[d.key] for d in self.devices]
+        self.width = sum(s.width for s in self.shapes) + self.gap * (len(self.devices) - 1)
+        self.tall = max(s.height for s in self.shapes)
+        self.gate_y = {net: self.tall + 0.9 + index * PITCH for net, index in self.gates.items()}
+        self.bottom = min([-0.3] + [y - 0.3 for y in self.tracks.values()])
+        self.top = max(self.gate_y.values()) + 0.3
+        return self.top - self.bottom
+
+    def draw(self, cells, y0, vias):
+        """Places the row with its baseline at y0, centred on x = 0; adds (net, y) -> [x] to vias."""
+        x = -self.width / 2
+        for device, shape in zip(self.devices, self.shapes):
+            top.add(gdstk.Reference(cells[device.key], (snap(x), snap(y0))))
+            height = shape.height
+            for sx, net in zip(shape.stripes, device.stripes):
+                sx = x + sx
+                ty = self.tracks[net]
+                if 0.3 <= ty <= height - 0.3:
+                    rect(M1, sx - 0.105, y0 + ty - 0.145, sx + 0.105, y0 + ty + 0.145)
+                else:
+                    assert ty <= -0.6, (self.name, device.name, net)
+                    rect(M1, sx - 0.08, y0 + ty - 0.145, sx + 0.08, y0 + 0.2)
+                    rect(M1, sx - 0.105, y0 + ty - 0.145, sx + 0.105, y0 + ty + 0.145)
+                square(VIA1, sx, y0 + ty, 0.19)
+                vias.setdefault((net, y0 + ty), []).append(sx)
+
+            # gate bar
+            left = x + shape.fingers[0][0]
+            right = x + shape.fingers[-1][1]
+            if right - left < 0.36:
+                middle = (left + right) / 2
+                left, right = middle - 0.18, middle + 0.18
+            for f0, f1 in shape.fingers:
+                rect(POLY, x + f0, y0 + height, x + f1, y0 + height + 0.3)
+            rect(POLY, left, y0 + height + 0.25, right, y0 + height + 0.57)
+            if device.pcell == "pmos":
+                rect(PSD, x - 0.18, y0 + height, x + shape.width + 0.18, y0 + height + 0.75)
+            count = max(1, int((right - left - 0.2 - 0.16) / 0.36) + 1)
+            start = (left + right) / 2 - (count - 1) * 0.36 / 2
+            for k in range(count):
+                square(CONT, start + k * 0.36, y0 + height + 0.41, 0.16)
+            gy = y0 + self.gate_y[device.gate]
+            rect(M1, left, y0 + height + 0.28, right, gy + 0.15)
+            count = max(1, int((right - left - 0.4) / PITCH) + 1)
+            start = (left + right) / 2 - (count - 1) * PITCH / 2
+            for k in range(count):
+                square(VIA1, start + k * PITCH, gy, 0.19)
+                vias.setdefault((device.gate, gy), []).append(start + k * PITCH)
+            x += shape.width + self.gap
+
+
+def band(kind, net, x0, x1, y0, y1, ties):
+    """One strip of a guard ring: activ, contacts and metal1 (pSD on a p tap)."""
+    rect(ACTIV, x0, y0, x1, y1)
+    rect(M1, x0, y0, x1, y1)
+    if kind == "p":
+        rect(PSD, x0 - 0.1, y0 - 0.1, x1 + 0.1, y1 + 0.1)
+    horizontal = (x1 - x0) >= (y1 - y0)
+    if horizontal:
+        # clear of the ring's sides, whose contacts run the full height
+        for cx in spread(x0 + 1.0, x1 - 1.0):
+            square(CONT, cx, (y0 + y1) / 2, 0.16)
+        ties.append((net, (y0 + y1) / 2))
+    else:
+        for cy in spread(y0 + 0.1, y1 - 0.1):
+            square(CONT, (x0 + x1) / 2, cy, 0.16)
+
+
+def spread(low, high, pitch=0.4):
+    """Contact centres at pitch, centred in low..high, each 0.08 + 0.07 clear of the ends."""
+    count = int((high - low - 0.3) / pitch) + 1
+    start = (low + high) / 2 - (count - 1) * pitch / 2
+    return [start + k * pitch for k in range(count)]
+
+
+def ladder(kind, net, rows, cells, y, vias, ties, half):
+    """Rows stacked inside one guard ring, with a tie band between every two rows."""
+    width = PTAP if kind == "p" else NTAP
+    x0, x1 = -half - width, half + width
+    bottom = y
+    band(kind, net, x0, x1, y, y + width, ties)
+    y += width
+    for row in rows:
+        height = row.size(cells["shapes"])
+        y += MARGIN - row.bottom
+        row.draw(cells["gds"], y, vias)
+        y += row.top + MARGIN
+        band(kind, net, x0 + width - 0.01, x1 - width + 0.01, y, y + width, ties)
+        y += width
+    band(kind, net, x0, x0 + width, bottom, y, ties)
+    band(kind, net, x1 - width, x1, bottom, y, ties)
+    if kind == "n":
+        rect(NWELL, x0 - 0.5, bottom - 0.5, x1 + 0.5, y + 0.5)
+    return y
+
+
+# CIRCUIT
+def input_array():
+    """M1A/M1B/M2A/M2B as a 4 x 4 Latin square of 36u ng=6 units, a dummy at each row end."""
+    drains = {"1A": "FB", "1B": "G3", "2A": "FA", "2B": "G4"}
+    gates = {"1A": "XP", "1B": "XP", "2A": "XN", "2B": "XN"}
+    square_rows = [["1A", "1B", "2A", "2B"],
+                   ["2A", "2B", "1A", "1B"],
+                   ["2B", "2A", "1B", "1A"],
+                   ["1B", "1A", "2B", "2A"]]
+    rows = []
+    for index, order in enumerate(square_rows):
+        devices = [pmos(f"DI{index}L", "36u", "0.2u", 6, alternate("TAIL", "TAIL", 6), "TAIL")]
+        for half in order:
+            devices.append(pmos(f"M{half}_{index + 1}", "36u", "0.2u", 6, alternate("TAIL", drains[half], 6), gates[half]))
+        devices.append(pmos(f"DI{index}R", "36u", "0.2u", 6, alternate("TAIL", "TAIL", 6), "TAIL"))
+        tracks = {"TAIL": 0.6, "FA": 1.8, "FB": 2.4, "G3": 3.0, "G4": 3.6}
+        rows.append(Row(f"input{index}", devices, tracks, {"XP": 0, "XN": 1, "TAIL": 2}))
+    return rows
+
+
+def mirror_row():
+    """Each 1:3 mirror at finger level, D A A A B B A A A D; side B mirrors side A."""
+    def finger(name, net, flip, gate):
+        stripes = [net, "VSS"] if flip else ["VSS", net]
+        return nmos(name, "4u", "0.4u", 1, stripes, gate)
+    devices = []
+    for side, out, diode, gate in (("3", "FA", "D3B", "G3"), ("4", "FB", "D4B", "G4")):
+        group = [("D", "VSS"), ("A1", out), ("A1", out), ("A2", out), ("B", diode), ("B", diode),
+                 ("A2", out), ("A3", out), ("A3", out), ("D", "VSS")]
+        for k, (unit, net) in enumerate(group):
+            devices.append(finger(f"M{side}{unit}_{k}", net, k % 2 == 1, "VSS" if unit == "D" else gate))
+    tracks = {"VSS": 0.6, "FA": 1.4, "FB": 1.4, "D3B": 2.2, "D4B": 2.2}
+    return Row("mirrors", devices, tracks, {"G3": 0, "G4": 0, "VSS": 1}, gap=0.6)
+
+
+def cmfb_row(kind):
+    """The CMFB switches of one type, side 2 (ON) left, side 1 (OP) right, mirrored."""
+    make = nmos if kind == "n" else pmos
+    suffix = "N" if kind == "n" else "P"
+    bar = "" if kind == "n" else "B"
+    small = {"n": ("0.5u", "0.5u"), "p": ("1u", "0.2u")}[kind]
+    transfer = {"n": ("2u", "0.5u"), "p": ("4u", "0.2u")}[kind]
+    preset = {"n": ("12u", "0.5u", 2), "p": ("24u", "0.2u", 4)}[kind]
+    control = {"n": ("1u", "0.5u"), "p": ("2u", "0.2u")}[kind]
+
+    def side(number, out, mirrored):
+        ra, rb = f"RA{number}", f"RB{number}"
+        devices = [
+            make(f"MR{number}A{suffix}", small[0], small[1], 1, [ra, "VCMO"], "P1" + bar),
+            make(f"MR{number}B{suffix}", small[0], small[1], 1, [rb, "VBPREF"], "P1" + bar),
+            make(f"MT{number}A{suffix}", transfer[0], transfer[1], 1, [ra, out], "P2" + bar),
+            make(f"MT{number}B{suffix}", transfer[0], transfer[1], 1, [rb, "VCMCTL"], "P2" + bar),
+            make(f"MP{'N' if out == 'ON' else 'O'}{suffix}", preset[0], preset[1], preset[2],
+                 alternate("VCMO", out, preset[2]), "PRE" + bar),
+        ]
+        if mirrored:
+            devices = devices[::-1]
+            for device in devices:
+                device.stripes = device.stripes[::-1]
+        return devices
+
+    devices = side(2, "ON", False)
+    devices.append(make(f"MPC{suffix}", control[0], control[1], 1, ["VCMCTL", "VBPREF"], "PRE" + bar))
+    devices += side(1, "OP", True)
+    tracks = {"RA1": -0.9, "RA2": -0.9, "RB1": -1.5, "RB2": -1.5, "OP": -2.1, "ON": -2.1,
+              "VCMO": -2.7, "VBPREF": -3.3, "VCMCTL": -3.9}
+    return Row(f"cmfb_{kind}", devices, tracks, {"P1" + bar: 0, "P2" + bar: 1, "PRE" + bar: 2}, gap=1.0)
+
+
+NMOS_ROWS = [
+    Row("cascode1", [nmos("M5_1", "120u", "1.5u", 12, alternate("FA", "ON", 12), "VCN"),
+                     nmos("M6_1", "120u", "1.5u", 12, alternate("FB", "OP", 12), "VCN")],
+        {"FA": 1.0, "FB": 2.2, "ON": 3.4, "OP": 4.6}, {"VCN": 0}),
+    Row("cascode2", [nmos("M6_2", "120u", "1.5u", 12, alternate("FB", "OP", 12), "VCN"),
+                     nmos("M5_2", "120u", "1.5u", 12, alternate("FA", "ON", 12), "VCN")],
+        {"FA": 1.0, "FB": 2.2, "ON": 3.4, "OP": 4.6}, {"VCN": 0}),
+    mirror_row(),
+    Row("mirror_cascodes", [nmos("M11", "120u", "1u", 12, alternate("D3B", "G3", 12), "VCN"),
+                            nmos("M12", "120u", "1u", 12, alternate("D4B", "G4", 12), "VCN")],
+        {"D3B": 1.0, "D4B": 1.0, "G3": 2.2, "G4": 2.2}, {"VCN": 0}),
+]
+
+PMOS_ROWS = [
+    Row("tail", [pmos("M0", "104u", "0.5u", 8, alternate("HS0", "TAIL", 8), "VBPT")],
+        {"HS0": 1.0, "TAIL": 2.2}, {"VBPT": 0}),
+    Row("headers", [pmos("MH9", "16u", "0.13u", 4, alternate("VDDA", "HA", 4), "PDI"),
+                    pmos("MH0", "26u", "0.13u", 5, alternate("VDDA", "HS0", 5), "PDI"),
+                    pmos("MH10", "16u", "0.13u", 4, alternate("VDDA", "HB", 4), "PDI")],
+        {"VDDA": 0.6, "HA": 1.4, "HB": 1.4, "HS0": 2.2}, {"PDI": 0}, gap=2.0),
+    Row("sources", [pmos("M9", "100u", "0.2u", 10, alternate("HA", "SA", 10), "VCMCTL"),
+                    pmos("M10", "100u", "0.2u", 10, alternate("HB", "SB", 10), "VCMCTL")],
+        {"HA": 1.0, "HB": 1.0, "SA": 2.2, "SB": 2.2}, {"VCMCTL": 0}, gap=4.0),
+    Row("pcascodes", [pmos("M7", "192u", "0.5u", 16, alternate("SA", "ON", 16), "VCP"),
+                      pmos("M8", "192u", "0.5u", 16, alternate("SB", "OP", 16), "VCP")],
+        {"SA": 1.0, "SB": 1.0, "ON": 2.2, "OP": 2.2}, {"VCP": 0}),
+    cmfb_row("p"),
+]
+
+# Trunks on metal3, x in um. Side A (FA, ON) left, side B right, every pair mirrored.
+CENTRE = ["VSS", "VDDA", "TAIL", "VCN", "VCP", "VBPT", "PDI", "VCMCTL", "VCMO", "VBPREF",
+          "P1", "P1B", "P2", "P2B", "PRE", "PREB", "HS0"]
+PAIRS = [("XP", "XN"), ("FA", "FB"), ("G3", "G4"), ("D3B", "D4B"), ("ON", "OP"), ("SA", "SB"),
+         ("HA", "HB"), ("RA2", "RA1"), ("RB2", "RB1")]
+TRUNKS = {net: (k - (len(CENTRE) - 1) / 2) * PITCH * 1.5 for k, net in enumerate(CENTRE)}
+edge = max(TRUNKS.values()) + PITCH * 1.5
+for k, (left, right) in enumerate(PAIRS):
+    TRUNKS[left], TRUNKS[right] = -(edge + k * PITCH * 1.5), edge + k * PITCH * 1.5
+PORTS = "XP XN OP ON VCMO VBPT VCN VCP VBPREF P1 P1B P2 P2B PRE PREB PDI VDDA VSS".split()
+
+
+def caps(y, vias):
+    """Cc2 Cr2 | Cr1 Cc1 in a row: bottom plates (metal5) down to a metal4 line each,
+    top plates (TopMetal1) up through TopVia1; each line ends on its net's trunk."""
+    plates = [("ON", "VCMCTL"), ("RA2", "RB2"), ("RA1", "RB1"), ("OP", "VCMCTL")]
+    pitch = 11.5 + 1.2 + 2.0
+    cell = CELLS["gds"]["cmim"]
+    for k, (bottom, upper) in enumerate(plates):
+        x0 = (k - 1.5) * pitch - 5.75
+        top.add(gdstk.Reference(cell, (snap(x0), snap(y))))
+        tab = x0 + 5.75 + (k - 1.5) * 1.2
+        by = y - 1.4 - 0.8 * k
+        rect(M5, tab - 0.35, by - 0.35, tab + 0.35, y - 0.3)
+        square(VIA4, tab, by, 0.19)
+        rect(M4, min(tab, TRUNKS[bottom]) - 0.2, by - 0.2, max(tab, TRUNKS[bottom]) + 0.2, by + 0.2)
+        square(VIA3, TRUNKS[bottom], by, 0.19)
+        vias.setdefault((bottom, by), []).append(None)
+        ty = y + 11.5 + 2.0 + 0.8 * k
+        rect(TM1, tab - 0.85, y + 11.0, tab + 0.85, ty + 0.85)
+        square(TV1, tab, ty, 0.42)
+        square(M5, tab, ty, 1.0)
+        square(VIA4, tab, ty, 0.19)
+        rect(M4, min(tab, TRUNKS[upper]) - 0.2, ty - 0.2, max(tab, TRUNKS[upper]) + 0.2, ty + 0.2)
+        square(VIA3, TRUNKS[upper], ty, 0.19)
+        vias.setdefault((upper, ty), []).append(None)
+    return y + 11.5 + 2.0 + 0.8 * 3 + 1.0
+
+
+def main():
+    global CELLS
+    rows = NMOS_ROWS + input_array_rows + PMOS_ROWS + [cmfb_n_row]
+    keys = {}
+    for row in rows:
+        for device in row.devices:
+            keys[device.key] = (device.pcell, {"w": device.w, "l": device.l, "ng": device.ng})
+    keys["cmim"] = ("cmim", {"w": "11.5u", "l": "11.5u"})
+    gds = draw_pcells(keys)
+    shapes = {key: Shape(cell) for key, cell in gds.items() if key != "cmim"}
+    CELLS = {"gds": gds, "shapes": shapes}
+    for row in rows:
+        row.size(shapes)
+    half = max(row.width for row in rows) / 2 + MARGIN
+
+    # WELLS AND ROWS, BOTTOM TO TOP
+    vias, ties = {}, []
+    y = 0.0
+    y = ladder("p", "VSS", NMOS_ROWS, CELLS, y, vias, ties, half)
+    y = ladder("n", "TAIL", input_array_rows, CELLS, y + 3.0, vias, ties, half)
+    y = ladder("n", "VDDA", PMOS_ROWS, CELLS, y + 3.0, vias, ties, half)
+    y = ladder("p", "VSS", [cmfb_n_row], CELLS, y + 2.0, vias, ties, half)
+    y = caps(y + 3.0, vias)
+
+    # TRACKS ON METAL2
+    for (net, ty), xs in vias.items():
+        xs = [x for x in xs if x is not None]
+        if not xs:
+            continue
+        trunk = TRUNKS[net]
+        rect(M2, min(xs + [trunk]) - 0.2, ty - 0.15, max(xs + [trunk]) + 0.2, ty + 0.15)
+        square(VIA2, trunk, ty, 0.19)
+    for net, ty in ties:
+        stack(TRUNKS[net], ty, 1, 3)
+
+    # TRUNKS ON METAL3, PORTS AT THE TOP
+    reach = {}
+    for (net, ty) in list(vias) + ties:
+        low, high = reach.get(net, (ty, ty))
+        reach[net] = (min(low, ty), max(high, ty))
+    for net, (low, high) in reach.items():
+        x = TRUNKS[net]
+        if net in PORTS:
+            high = y
+        rect(M3, x - 0.15, low - 0.2, x + 0.15, high + 0.2)
+        if net in PORTS:
+            rect(PIN3, x - 0.15, high - 0.6, x + 0.15, high + 0.2)
+            top.add(gdstk.Label(net, (snap(x), snap(high - 0.2)), layer=PIN3[0], texttype=PIN3[1]))
+    missing = set(PORTS) - set(reach)
+    assert not missing, missing
+
+    library = gdstk.Library("hopra_core", unit=1e-6, precision=1e-9)
+    library.add(top, *top.dependencies(True))
+    BUILD.mkdir(parents=True, exist_ok=True)
+    library.write_gds(BUILD / "hopra_core.gds")
+    print(f"hopra_core: {top.bounding_box()}")
+
+
+input_array_rows = input_array()
+cmfb_n_row = cmfb_row("n")
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,13 @@
+# Writes a PNG of a GDS with the kit's layer colours. Run by klayout -zz with
+# -rd gds=... -rd png=... -rd lyp=...
+import pya
+
+view = pya.LayoutView()
+view.load_layout(gds, True)
+view.load_layer_props(lyp)
+view.max_hier()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.set_config("text-visible", "true")
+view.zoom_fit()
+view.save_image(png, 700, 1400)
