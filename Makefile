@@ -5,7 +5,7 @@ CORNER ?= tt
 BENCH ?= stage
 JOBS ?= 4
 
-.PHONY: setup tables demo sim crossings test pending results clean
+.PHONY: setup tables layout layout-png demo sim crossings test pending results clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -14,7 +14,7 @@ tables:
 	$(PYTHON) tables/gmid.py
 
 # one bench at one corner, while designing: every bench of signoff/hopra.toml and the designer decks
-sim:
+sim: layout
 	signoff sim $(DESIGN) $(BENCH) --corner $(CORNER)
 
 # each block's shortest bench at the crossings that the sign-off corners miss, recorded in docs/crossings.md
@@ -24,7 +24,7 @@ CROSS_BENCHES := loop gain cmloop bias_wake scnet_ron clkgen_phase comp_th comp_
 CROSS_SWITCHES := scnet_ron clkgen_phase comp_th comp_run
 comma := ,
 space := $(empty) $(empty)
-crossings: setup
+crossings: setup layout
 	rm -rf build/crossings
 	for c in $(CROSS_ALL); do signoff sim sweeps/crossings.toml $(CROSS_BENCHES) --corner $$c -j $(JOBS) --out build/crossings/$$c || echo "crossings: signoff sim at $$c exited non-zero"; done
 	for c in $(CROSS_SKEW); do signoff sim sweeps/crossings.toml $(CROSS_SWITCHES) --corner $$c -j $(JOBS) --out build/crossings/$$c || echo "crossings: signoff sim at $$c exited non-zero"; done
@@ -32,8 +32,16 @@ crossings: setup
 	  "$(subst $(space),$(comma),$(CROSS_BENCHES)):$(subst $(space),$(comma),$(CROSS_ALL))" \
 	  "$(subst $(space),$(comma),$(CROSS_SWITCHES)):$(subst $(space),$(comma),$(CROSS_SKEW))"
 
+# the drawn core, build/layout/hopra_core.gds, and the picture of it in docs/
+layout:
+	$(PYTHON) layout/core.py
+
+layout-png: layout
+	klayout -zz -rd gds=build/layout/hopra_core.gds -rd png=docs/core_layout.png \
+	  -rd lyp=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp -r layout/snapshot.py
+
 # the stage at tt, and a plot of its output
-demo: setup
+demo: setup layout
 	signoff sim $(CONFIG) stage --corner tt
 	$(PYTHON) docs/plot_stage.py build/signoff/hopra.sim.stage/spec/stage/tt docs/stage_tt.png
 
@@ -47,7 +55,7 @@ pending:
 	@grep -v '^[[:space:]]*$$' signoff/pending | sed 's/^/  /'
 
 # every configuration in signoff/, whole
-test: setup pending
+test: setup pending layout
 	set -e; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config; done
 
 clean:

@@ -21,6 +21,12 @@ PITCH = 0.6          # track and trunk pitch
 GAP = 0.8            # activ to activ inside a row
 MARGIN = 0.9         # row content to guard band
 PTAP, NTAP = 0.6, 1.0  # band widths; an n tap is kept 1 um wide
+SUPPLIES = {"VSS", "VDDA", "TAIL"}
+
+
+def half_width(net):
+    """Metal2 tracks and metal3 trunks: minimum width on signals, to keep their nodes light."""
+    return 0.15 if net in SUPPLIES else 0.1
 
 top = gdstk.Cell("hopra_core")
 
@@ -309,7 +315,7 @@ PMOS_ROWS = [
 ]
 
 # Trunks on metal3, x in um. Side A (FA, ON) left, side B right, every pair mirrored.
-CENTRE = ["VSS", "VDDA", "TAIL", "VCN", "VCP", "VBPT", "PDI", "VCMCTL", "VCMO", "VBPREF",
+CENTRE = ["VSS", "VDDA", "TAIL", "VCN", "VCP", "VBPT", "PDI", "VCMO", "VCMCTL", "VBPREF",
           "P1", "P1B", "P2", "P2B", "PRE", "PREB", "HS0"]
 PAIRS = [("XP", "XN"), ("FA", "FB"), ("G3", "G4"), ("D3B", "D4B"), ("ON", "OP"), ("SA", "SB"),
          ("HA", "HB"), ("RA2", "RA1"), ("RB2", "RB1")]
@@ -330,13 +336,14 @@ def caps(y, vias):
         x0 = (k - 1.5) * pitch - 5.75
         top.add(gdstk.Reference(cell, (snap(x0), snap(y))))
         tab = x0 + 5.75 + (k - 1.5) * 1.2
-        by = y - 1.4 - 0.8 * k
+        level = min(k, 3 - k)  # mirrored pairs share a level
+        by = y - 1.4 - 0.8 * level
         rect(M5, tab - 0.35, by - 0.35, tab + 0.35, y - 0.3)
         square(VIA4, tab, by, 0.19)
         rect(M4, min(tab, TRUNKS[bottom]) - 0.2, by - 0.2, max(tab, TRUNKS[bottom]) + 0.2, by + 0.2)
         square(VIA3, TRUNKS[bottom], by, 0.19)
         vias.setdefault((bottom, by), []).append(None)
-        ty = y + 11.5 + 2.0 + 0.8 * k
+        ty = y + 11.5 + 2.0 + 0.8 * level
         rect(TM1, tab - 0.85, y + 11.0, tab + 0.85, ty + 0.85)
         square(TV1, tab, ty, 0.42)
         square(M5, tab, ty, 1.0)
@@ -344,7 +351,7 @@ def caps(y, vias):
         rect(M4, min(tab, TRUNKS[upper]) - 0.2, ty - 0.2, max(tab, TRUNKS[upper]) + 0.2, ty + 0.2)
         square(VIA3, TRUNKS[upper], ty, 0.19)
         vias.setdefault((upper, ty), []).append(None)
-    return y + 11.5 + 2.0 + 0.8 * 3 + 1.0
+    return y + 11.5 + 2.0 + 0.8 + 1.0
 
 
 def main():
@@ -377,7 +384,8 @@ def main():
         if not xs:
             continue
         trunk = TRUNKS[net]
-        rect(M2, min(xs + [trunk]) - 0.2, ty - 0.15, max(xs + [trunk]) + 0.2, ty + 0.15)
+        width = half_width(net)
+        rect(M2, min(xs + [trunk]) - 0.2, ty - width, max(xs + [trunk]) + 0.2, ty + width)
         square(VIA2, trunk, ty, 0.19)
     for net, ty in ties:
         stack(TRUNKS[net], ty, 1, 3)
@@ -391,9 +399,10 @@ def main():
         x = TRUNKS[net]
         if net in PORTS:
             high = y
-        rect(M3, x - 0.15, low - 0.2, x + 0.15, high + 0.2)
+        width = half_width(net)
+        rect(M3, x - width, low - 0.2, x + width, high + 0.2)
         if net in PORTS:
-            rect(PIN3, x - 0.15, high - 0.6, x + 0.15, high + 0.2)
+            rect(PIN3, x - width, high - 0.6, x + width, high + 0.2)
             top.add(gdstk.Label(net, (snap(x), snap(high - 0.2)), layer=PIN3[0], texttype=PIN3[1]))
     missing = set(PORTS) - set(reach)
     assert not missing, missing
