@@ -286,31 +286,35 @@ def cmfb_row(kind):
 
 
 NMOS_ROWS = [
+    mirror_row(),
+    Row("mirror_cascodes", [nmos("M11", "120u", "1u", 12, alternate("D3B", "G3", 12), "VCN"),
+                            nmos("M12", "120u", "1u", 12, alternate("D4B", "G4", 12), "VCN")],
+        {"D3B": 1.0, "D4B": 1.0, "G3": 2.2, "G4": 2.2}, {"VCN": 0}),
     Row("cascode1", [nmos("M5_1", "120u", "1.5u", 12, alternate("FA", "ON", 12), "VCN"),
                      nmos("M6_1", "120u", "1.5u", 12, alternate("FB", "OP", 12), "VCN")],
         {"FA": 1.0, "FB": 2.2, "ON": 3.4, "OP": 4.6}, {"VCN": 0}),
     Row("cascode2", [nmos("M6_2", "120u", "1.5u", 12, alternate("FB", "OP", 12), "VCN"),
                      nmos("M5_2", "120u", "1.5u", 12, alternate("FA", "ON", 12), "VCN")],
         {"FA": 1.0, "FB": 2.2, "ON": 3.4, "OP": 4.6}, {"VCN": 0}),
-    mirror_row(),
-    Row("mirror_cascodes", [nmos("M11", "120u", "1u", 12, alternate("D3B", "G3", 12), "VCN"),
-                            nmos("M12", "120u", "1u", 12, alternate("D4B", "G4", 12), "VCN")],
-        {"D3B": 1.0, "D4B": 1.0, "G3": 2.2, "G4": 2.2}, {"VCN": 0}),
 ]
 
-PMOS_ROWS = [
+TAIL_ROWS = [
+    Row("header", [pmos("MH0", "26u", "0.13u", 5, alternate("VDDA", "HS0", 5), "PDI")],
+        {"VDDA": 1.0, "HS0": 2.2}, {"PDI": 0}),
     Row("tail", [pmos("M0", "104u", "0.5u", 8, alternate("HS0", "TAIL", 8), "VBPT")],
         {"HS0": 1.0, "TAIL": 2.2}, {"VBPT": 0}),
-    Row("headers", [pmos("MH9", "16u", "0.13u", 4, alternate("VDDA", "HA", 4), "PDI"),
-                    pmos("MH0", "26u", "0.13u", 5, alternate("VDDA", "HS0", 5), "PDI"),
-                    pmos("MH10", "16u", "0.13u", 4, alternate("VDDA", "HB", 4), "PDI")],
-        {"VDDA": 0.6, "HA": 1.4, "HB": 1.4, "HS0": 2.2}, {"PDI": 0}, gap=2.0),
-    Row("sources", [pmos("M9", "100u", "0.2u", 10, alternate("HA", "SA", 10), "VCMCTL"),
-                    pmos("M10", "100u", "0.2u", 10, alternate("HB", "SB", 10), "VCMCTL")],
-        {"HA": 1.0, "HB": 1.0, "SA": 2.2, "SB": 2.2}, {"VCMCTL": 0}, gap=4.0),
+]
+
+OUTPUT_ROWS = [
     Row("pcascodes", [pmos("M7", "192u", "0.5u", 16, alternate("SA", "ON", 16), "VCP"),
                       pmos("M8", "192u", "0.5u", 16, alternate("SB", "OP", 16), "VCP")],
         {"SA": 1.0, "SB": 1.0, "ON": 2.2, "OP": 2.2}, {"VCP": 0}),
+    Row("sources", [pmos("M9", "100u", "0.2u", 10, alternate("HA", "SA", 10), "VCMCTL"),
+                    pmos("M10", "100u", "0.2u", 10, alternate("HB", "SB", 10), "VCMCTL")],
+        {"HA": 1.0, "HB": 1.0, "SA": 2.2, "SB": 2.2}, {"VCMCTL": 0}, gap=4.0),
+    Row("headers", [pmos("MH9", "16u", "0.13u", 4, alternate("VDDA", "HA", 4), "PDI"),
+                    pmos("MH10", "16u", "0.13u", 4, alternate("VDDA", "HB", 4), "PDI")],
+        {"VDDA": 0.6, "HA": 1.4, "HB": 1.4}, {"PDI": 0}, gap=8.0),
     cmfb_row("p"),
 ]
 
@@ -356,7 +360,7 @@ def caps(y, vias):
 
 def main():
     global CELLS
-    rows = NMOS_ROWS + input_array_rows + PMOS_ROWS + [cmfb_n_row]
+    rows = TAIL_ROWS + input_array_rows + NMOS_ROWS + OUTPUT_ROWS + [cmfb_n_row]
     keys = {}
     for row in rows:
         for device in row.devices:
@@ -370,11 +374,14 @@ def main():
     half = max(row.width for row in rows) / 2 + MARGIN
 
     # WELLS AND ROWS, BOTTOM TO TOP
+    # Tail, input array, mirrors and cascodes follow the signal, so FA/FB, G3/G4
+    # and OP/ON each cross at most one foreign row.
     vias, ties = {}, []
     y = 0.0
-    y = ladder("p", "VSS", NMOS_ROWS, CELLS, y, vias, ties, half)
-    y = ladder("n", "TAIL", input_array_rows, CELLS, y + 3.0, vias, ties, half)
-    y = ladder("n", "VDDA", PMOS_ROWS, CELLS, y + 3.0, vias, ties, half)
+    y = ladder("n", "VDDA", TAIL_ROWS, CELLS, y, vias, ties, half)
+    y = ladder("n", "TAIL", input_array_rows[::-1], CELLS, y + 3.0, vias, ties, half)
+    y = ladder("p", "VSS", NMOS_ROWS, CELLS, y + 2.0, vias, ties, half)
+    y = ladder("n", "VDDA", OUTPUT_ROWS, CELLS, y + 2.0, vias, ties, half)
     y = ladder("p", "VSS", [cmfb_n_row], CELLS, y + 2.0, vias, ties, half)
     y = caps(y + 3.0, vias)
 
