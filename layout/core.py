@@ -1,4 +1,3 @@
-"""Layout of hopra_core (amplifier and CMFB) as one cell: build/layout/hopra_core.gds."""
 import json
 import os
 import subprocess
@@ -27,6 +26,7 @@ SUPPLIES = {"VSS", "VDDA", "TAIL"}
 def half_width(net):
     """Metal2 tracks and metal3 trunks: minimum width on signals, to keep their nodes light."""
     return 0.15 if net in SUPPLIES else 0.1
+
 
 top = gdstk.Cell("hopra_core")
 
@@ -58,7 +58,7 @@ class Device:
     def __init__(self, name, pcell, w, l, ng, stripes, gate):
         self.name, self.pcell, self.gate = name, pcell, gate
         self.w, self.l, self.ng = w, l, ng
-        self.stripes = stripes.split() if isinstance(stripes, str) else stripes
+        self.stripes = stripes
         self.key = f"{pcell}_{w}_{l}_{ng}".replace(".", "p")
         assert len(self.stripes) == ng + 1, name
 
@@ -126,7 +126,6 @@ class Row:
         self.gate_y = {net: self.tall + 0.9 + index * PITCH for net, index in self.gates.items()}
         self.bottom = min([-0.3] + [y - 0.3 for y in self.tracks.values()])
         self.top = max(self.gate_y.values()) + 0.3
-        return self.top - self.bottom
 
     def draw(self, cells, y0, vias):
         """Places the row with its baseline at y0, centred on x = 0; adds (net, y) -> [x] to vias."""
@@ -203,7 +202,7 @@ def ladder(kind, net, rows, cells, y, vias, ties, half):
     band(kind, net, x0, x1, y, y + width, ties)
     y += width
     for row in rows:
-        height = row.size(cells["shapes"])
+        row.size(cells["shapes"])
         y += MARGIN - row.bottom
         row.draw(cells["gds"], y, vias)
         y += row.top + MARGIN
@@ -227,6 +226,8 @@ def input_array():
                    ["1B", "1A", "2B", "2A"]]
     rows = []
     for index, order in enumerate(square_rows):
+        # Dummies sit on TAIL, their own well: tied to a rail their junctions would
+        # be forward biased into it or pull it down.
         devices = [pmos(f"DI{index}L", "36u", "0.2u", 6, alternate("TAIL", "TAIL", 6), "TAIL")]
         for half in order:
             devices.append(pmos(f"M{half}_{index + 1}", "36u", "0.2u", 6, alternate("TAIL", drains[half], 6), gates[half]))
@@ -330,12 +331,11 @@ for k, (left, right) in enumerate(PAIRS):
 PORTS = "XP XN OP ON VCMO VBPT VCN VCP VBPREF P1 P1B P2 P2B PRE PREB PDI VDDA VSS".split()
 
 
-def caps(y, vias):
+def caps(y, vias, cell):
     """Cc2 Cr2 | Cr1 Cc1 in a row: bottom plates (metal5) down to a metal4 line each,
     top plates (TopMetal1) up through TopVia1; each line ends on its net's trunk."""
     plates = [("ON", "VCMCTL"), ("RA2", "RB2"), ("RA1", "RB1"), ("OP", "VCMCTL")]
     pitch = 11.5 + 1.2 + 2.0
-    cell = CELLS["gds"]["cmim"]
     for k, (bottom, upper) in enumerate(plates):
         x0 = (k - 1.5) * pitch - 5.75
         top.add(gdstk.Reference(cell, (snap(x0), snap(y))))
@@ -359,7 +359,6 @@ def caps(y, vias):
 
 
 def main():
-    global CELLS
     rows = TAIL_ROWS + input_array_rows + NMOS_ROWS + OUTPUT_ROWS + [cmfb_n_row]
     keys = {}
     for row in rows:
@@ -368,7 +367,7 @@ def main():
     keys["cmim"] = ("cmim", {"w": "11.5u", "l": "11.5u"})
     gds = draw_pcells(keys)
     shapes = {key: Shape(cell) for key, cell in gds.items() if key != "cmim"}
-    CELLS = {"gds": gds, "shapes": shapes}
+    cells = {"gds": gds, "shapes": shapes}
     for row in rows:
         row.size(shapes)
     half = max(row.width for row in rows) / 2 + MARGIN
@@ -378,12 +377,12 @@ def main():
     # and OP/ON each cross at most one foreign row.
     vias, ties = {}, []
     y = 0.0
-    y = ladder("n", "VDDA", TAIL_ROWS, CELLS, y, vias, ties, half)
-    y = ladder("n", "TAIL", input_array_rows[::-1], CELLS, y + 3.0, vias, ties, half)
-    y = ladder("p", "VSS", NMOS_ROWS, CELLS, y + 2.0, vias, ties, half)
-    y = ladder("n", "VDDA", OUTPUT_ROWS, CELLS, y + 2.0, vias, ties, half)
-    y = ladder("p", "VSS", [cmfb_n_row], CELLS, y + 2.0, vias, ties, half)
-    y = caps(y + 3.0, vias)
+    y = ladder("n", "VDDA", TAIL_ROWS, cells, y, vias, ties, half)
+    y = ladder("n", "TAIL", input_array_rows[::-1], cells, y + 3.0, vias, ties, half)
+    y = ladder("p", "VSS", NMOS_ROWS, cells, y + 2.0, vias, ties, half)
+    y = ladder("n", "VDDA", OUTPUT_ROWS, cells, y + 2.0, vias, ties, half)
+    y = ladder("p", "VSS", [cmfb_n_row], cells, y + 2.0, vias, ties, half)
+    y = caps(y + 3.0, vias, gds["cmim"])
 
     # TRACKS ON METAL2
     for (net, ty), xs in vias.items():

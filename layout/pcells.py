@@ -1,5 +1,3 @@
-# Draws each device named in $devices (a JSON list) with the kit's SG13_dev PCells,
-# one GDS per device, for layout/core.py. Run by klayout -zz with KLAYOUT_PATH set.
 import json
 
 import pya

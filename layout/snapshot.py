@@ -1,5 +1,3 @@
-# Writes a PNG of a GDS with the kit's layer colours. Run by klayout -zz with
-# -rd gds=... -rd png=... -rd lyp=...
 import pya
 
 view = pya.LayoutView()
