@@ -92,3 +92,9 @@ After the comparator moved to OP/ON and gain attempt 2 was merged, the held chan
 Read again at review, the bias_wake bench's load devices were not the amplifier's: M0 at 40u (the amplifier's is 104u), M5/M6 at 20u x 0.5u (240u x 1.5u), XM11/XM12 at 10u x 0.5u (120u x 1u), M7/M8 at 20u x 0.5u (192u x 0.5u). They had been smaller than the amplifier's devices from the first cut, and gain attempt 2 widened the gap. Every bias_wake figure above, XMQ's two trims among them, was read on that light load; the stage's wake row, which runs the whole macro, was not affected. With the amplifier's real sizes in the bench (and M9/M10 at 100u x 0.2u straight on VBPREF, heavier than the PRE switch path) bias_wake read 61.3 ns at tt, 69.3 at ss_hot, 62.1 at ss_cold and 58.2 at ff_hot (bias_wake, schematic), against 45. VCP was last: parked at VDDA, it carries about 1.5 pF of M7/M8 gate, and 15 uA slews it back to 0.49 V in about 70 ns.
 Fix: the VCP branch runs at 60 uA (header, XM9C, XM7C and its sink four times wider, the cut devices 2 um), which costs about 45 uA at 1.2 V. Its sink at six times the IREF pair returns more charge to VCN when PD falls, and VCN, now carrying M5, M6, XM11 and XM12 (about 7 pF), can only recover through the 10 uA IREF diode, so XMQ was swept again on the corrected bench: 88 um read a worst of 55.4 ns (ff_hot), 94 um 19.1 ns (ss_cold), 100 um 30.9, 106 um 51.2, 112 um 65.8 and 118 um 77.2 ns. At 94u/1u bias_wake reads 14.9 ns at tt, 16.7 at ss_hot, 19.1 at ss_cold and 12.6 at ff_hot; the line values moved by at most 2.2 mV (VCP at ss_hot), the block draws 100 uA active at ss_hot (bias_ion_ua) and its PD share in this bench is 6.0 nA at ff_hot. The width window that meets the row is only about +-6 %, so the balance of XMQ against the sinks depends on their matching; a wake-up that does not rest on that balance (VCP parked near its working value, or a brief release boost) is the better fix and is not built. The whole-macro figures after this change are those of the CI run named in the README.
 
+
+## Guard ring contacts in the first drawn core
+The first layout of hopra_core matched its schematic but had 36 DRC errors (Cnt.b, Cnt.c, CntB.a, CntB.a1, M1.c1; `signoff run signoff/hopra_core.toml --only drc,lvs`), all in the guard rings. The contacts of the full-width bands ran into the ring corners, where they overlapped the side bands' contacts and merged into bars, and the last contact of a side band ended on the activ edge. Each band now centres its contacts with 0.07 um of activ beyond the last one, and the horizontal bands keep 1 um clear of the sides. The same command has read zero errors since commit f1381b9.
+
+## mirror_pole not measured on the extracted core
+With the core drawn, the loop bench prints pm but no fp3_ratio (`signoff sim signoff/hopra.toml loop --corner tt`, extracted core, commit 4bb300d), so the mirror_pole row reads "not measured". The extracted mirror gate is x1.xcore.xamp_g3. signoff renames a probe only below an instance that the deck itself places, and loop.sp reaches the core through circuits/hopra.spice, so BG3 and BG4 drive a new floating node named x1.xcore.xamp.g3 and the mirror's transfer is flat. A copy of that run's deck with the two probes renamed to x1.xcore.xamp_g3 and x1.xcore.xamp_g4 read fp3_ratio 4.34 at tt and 4.07 at ss_hot (pm 76.1 and 75.7 deg). The probes must be renamed in the bench, or found by signoff, before the row can be met on the extracted core.
