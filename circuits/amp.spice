@@ -30,6 +30,8 @@ XM2B_3 G4 XN TAIL TAIL sg13_lv_pmos w=36u l=0.2u ng=6
 XM2B_4 G4 XN TAIL TAIL sg13_lv_pmos w=36u l=0.2u ng=6
 
 * MIRROR A, 1:3 INTO FA
+* Drawn finger by finger as D A A A B B A A A D (M3A2 on both sides of M3B), so the
+* unit and the three share a centroid.
 XM11 G3 VCN D3B VSS sg13_lv_nmos w=120u l=1u ng=12           ; M5's VGS at half its current (0.37 uA/um, VGS 0.24 V, tables/gmid_nmos_tt.csv, L = 1 um), so D3B sits at FA
 XM3B D3B G3 VSS VSS sg13_lv_nmos w=8u l=0.4u ng=2            ; 5.6 uA/um, gm/ID 13 (tables/gmid_nmos_tt.csv, between L = 0.3 and 0.5 um), gate node 0.1 pF
 XM3A1 FA G3 VSS VSS sg13_lv_nmos w=8u l=0.4u ng=2

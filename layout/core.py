@@ -227,11 +227,13 @@ def input_array():
     rows = []
     for index, order in enumerate(square_rows):
         # Dummies sit on TAIL, their own well: tied to a rail their junctions would
-        # be forward biased into it or pull it down.
-        devices = [pmos(f"DI{index}L", "36u", "0.2u", 6, alternate("TAIL", "TAIL", 6), "TAIL")]
+        # be forward biased into it or pull it down. Two fingers each: TAIL floats in
+        # PD, and with six-finger dummies (48 shorted fingers on it) the loop bench
+        # found no operating point at ss_cold on the extracted core.
+        devices = [pmos(f"DI{index}L", "12u", "0.2u", 2, alternate("TAIL", "TAIL", 2), "TAIL")]
         for half in order:
             devices.append(pmos(f"M{half}_{index + 1}", "36u", "0.2u", 6, alternate("TAIL", drains[half], 6), gates[half]))
-        devices.append(pmos(f"DI{index}R", "36u", "0.2u", 6, alternate("TAIL", "TAIL", 6), "TAIL"))
+        devices.append(pmos(f"DI{index}R", "12u", "0.2u", 2, alternate("TAIL", "TAIL", 2), "TAIL"))
         tracks = {"TAIL": 0.6, "FA": 1.8, "FB": 2.4, "G3": 3.0, "G4": 3.6}
         rows.append(Row(f"input{index}", devices, tracks, {"XP": 0, "XN": 1, "TAIL": 2}))
     return rows
