@@ -67,18 +67,21 @@ BOP 0 x1.op I = u(time-200n)*u(330n-time)*6u*(sin(2*pi*30e6*(time-200n)) + sin(2
 + + u(time-330n)*u(460n-time)*6u*(sin(2*pi*50e6*(time-330n)) + sin(2*pi*100e6*(time-330n)) + sin(2*pi*200e6*(time-330n)))
 BON 0 x1.on I = -u(time-200n)*u(330n-time)*6u*(sin(2*pi*30e6*(time-200n)) + sin(2*pi*70e6*(time-200n)) + sin(2*pi*140e6*(time-200n)))
 + - u(time-330n)*u(460n-time)*6u*(sin(2*pi*50e6*(time-330n)) + sin(2*pi*100e6*(time-330n)) + sin(2*pi*200e6*(time-330n)))
-BG3 0 x1.xcore.xamp.g3 I = u(time-200n)*u(330n-time)*0.5u*(sin(2*pi*20e6*(time-200n)) + sin(2*pi*600e6*(time-200n)) + sin(2*pi*900e6*(time-200n)) + sin(2*pi*1.3e9*(time-200n)) + sin(2*pi*1.8e9*(time-200n)) + sin(2*pi*2.5e9*(time-200n)))
-BG4 0 x1.xcore.xamp.g4 I = u(time-200n)*u(330n-time)*0.5u*(sin(2*pi*20e6*(time-200n)) + sin(2*pi*600e6*(time-200n)) + sin(2*pi*900e6*(time-200n)) + sin(2*pi*1.3e9*(time-200n)) + sin(2*pi*1.8e9*(time-200n)) + sin(2*pi*2.5e9*(time-200n)))
+* The mirror gates are named as the extracted core names them (xamp_g3): signoff
+* maps a schematic probe only below an instance that the deck places, and this deck
+* reaches the core through circuits/hopra.spice. A --schematic run prints no fp3.
+BG3 0 x1.xcore.xamp_g3 I = u(time-200n)*u(330n-time)*0.5u*(sin(2*pi*20e6*(time-200n)) + sin(2*pi*600e6*(time-200n)) + sin(2*pi*900e6*(time-200n)) + sin(2*pi*1.3e9*(time-200n)) + sin(2*pi*1.8e9*(time-200n)) + sin(2*pi*2.5e9*(time-200n)))
+BG4 0 x1.xcore.xamp_g4 I = u(time-200n)*u(330n-time)*0.5u*(sin(2*pi*20e6*(time-200n)) + sin(2*pi*600e6*(time-200n)) + sin(2*pi*900e6*(time-200n)) + sin(2*pi*1.3e9*(time-200n)) + sin(2*pi*1.8e9*(time-200n)) + sin(2*pi*2.5e9*(time-200n)))
 
-.save x1.xp x1.xn x1.op x1.on x1.xcore.vcmctl x1.xcore.xamp.g3
+.save x1.xp x1.xn x1.op x1.on x1.xcore.vcmctl x1.xcore.xamp_g3
 
 .control
 tran 25p 460n
-linearize v(x1.xp) v(x1.xn) v(x1.op) v(x1.on) v(x1.xcore.xamp.g3) v(x1.xcore.vcmctl)
+linearize v(x1.xp) v(x1.xn) v(x1.op) v(x1.on) v(x1.xcore.xamp_g3) v(x1.xcore.vcmctl)
 let t = time
 let vod = v(x1.op) - v(x1.on)
 let vxd = v(x1.xp) - v(x1.xn)
-let g3 = v(x1.xcore.xamp.g3)
+let g3 = v(x1.xcore.xamp_g3)
 let cmv = (v(x1.op) + v(x1.on))/2
 meas tran cm_out find cmv at=198n
 meas tran vcmctl find v(x1.xcore.vcmctl) at=198n
