@@ -99,7 +99,7 @@ In the first crossing runs, the gain bench stopped at its first time point at ss
 The first layout of hopra_core matched its schematic but had 36 DRC errors (Cnt.b, Cnt.c, CntB.a, CntB.a1, M1.c1; `signoff run signoff/hopra_core.toml --only drc,lvs`), all in the guard rings. The contacts of the full-width bands ran into the ring corners, where they overlapped the side bands' contacts and merged into bars, and the last contact of a side band ended on the activ edge. Each band now centres its contacts with 0.07 um of activ beyond the last one, and the horizontal bands keep 1 um clear of the sides. The same command has read zero errors since commit f1381b9.
 
 ## mirror_pole not measured on the extracted core
-With the core drawn, the loop bench prints pm but no fp3_ratio (`signoff sim signoff/hopra.toml loop --corner tt`, extracted core, commit 4bb300d), so the mirror_pole row reads "not measured". The extracted mirror gate is x1.xcore.xamp_g3. signoff renames a probe only below an instance that the deck itself places, and loop.sp reaches the core through circuits/hopra.spice, so BG3 and BG4 drive a new floating node named x1.xcore.xamp.g3 and the mirror's transfer is flat. Copies of the tt and ss_hot decks of that command with the two probes renamed to x1.xcore.xamp_g3 and x1.xcore.xamp_g4 read fp3_ratio 4.34 at tt and 4.07 at ss_hot (pm 76.1 and 75.7 deg; extracted core, commit b796c76); the schematic reads 4.83 at tt. The probes must be renamed in the bench, or found by signoff, before the row can be met on the extracted core.
+With the core drawn, the loop bench prints pm but no fp3_ratio (`signoff sim signoff/hopra.toml loop --corner tt`, extracted core, commit 4bb300d), so the mirror_pole row reads "not measured". The extracted mirror gate is x1.xcore.xamp_g3. signoff renames a probe only below an instance that the deck itself places, and loop.sp reaches the core through circuits/hopra.spice, so BG3 and BG4 drive a new floating node named x1.xcore.xamp.g3 and the mirror's transfer is flat. Copies of the tt and ss_hot decks of that command with the two probes renamed to x1.xcore.xamp_g3 and x1.xcore.xamp_g4 read fp3_ratio 4.34 at tt and 4.07 at ss_hot (pm 76.1 and 75.7 deg; extracted core, commit b796c76); the schematic reads 4.83 at tt. The loop and amp_pmcheck decks now name the two mirror gates as the extracted netlist does (x1.xcore.xamp_g3, x1.xcore.xamp_g4), so a `--schematic` run of them prints no fp3; loop at tt then read fp3_ratio 4.34 and pm 76.1 deg (`signoff sim signoff/hopra.toml loop --corner tt`, extracted core, commit d624661).
 
 ## No operating point at ss_cold with the input array's dummies
 With the core extracted (commit 0bef739), `signoff sim signoff/hopra.toml loop --corner ss_cold` stopped at the first time point ("Transient op failed, timestep too small", trouble with node xdphi1.m, a bench driver), while the schematic ran (pm 77.5 deg, fp3_ratio 4.27). The input array then had a six-finger dummy at each row end, 48 PMOS fingers with gate, source, drain and well all on TAIL, which floats while PD is high. Copies of that deck converged with those 48 fingers removed, and with 8 or 16 of them kept; zeroing their junction areas did not help. The dummies are now two fingers each (16 in all), and the same command reads pm 76.6 deg at ss_cold (commit 082f83c); cmloop there reads 78.3 deg.
