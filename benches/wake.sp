@@ -27,10 +27,14 @@ XTB inp inn phi1 phi2 pd ten tclk pdseq swap voutp voutn cmp p1s vdda vddd hopra
 .save voutp voutn
 
 .control
-* Release just after each PHI edge and mid-phase, then 1 ns either side of the worst.
+* RELEASE OFFSETS
+* Just after the PHI1 rise, PHI1 fall, PHI2 rise and PHI2 fall, and the worst point of
+* the full sweep (benches/wake_sweep.sp, make wake-sweep), where PRE misses the next
+* PHI1 and runs to the end of the one after. Wake falls linearly with the offset
+* between those cliffs, so the mid-phase points of the sweep cannot be the worst.
 * Each tran opens a new plot, so what outlives a run is kept in variables.
-set offsets = ( 0.8e-9 1.5e-9 2.5e-9 25e-9 50e-9 51.5e-9 75e-9 99.9e-9 )
-set noffset = 8
+set offsets = ( 1.5e-9 50e-9 51.5e-9 98.9e-9 99.9e-9 )
+set noffset = 5
 set worst = 0
 set worst_offset = 0
 let nsample = 6
@@ -79,12 +83,6 @@ while index le $noffset
     set worst_offset = $offset
   end
 
-  if index eq 8
-    let below = $worst_offset - 1e-9
-    let above = $worst_offset + 1e-9
-    set offsets = ( $offsets "$&below" "$&above" )
-    set noffset = 10
-  end
   let index = index + 1
 end
 let wake_ns = $worst*1e9

@@ -1,28 +1,43 @@
 .subckt hopra_bias IREF VBPT VCN VCP VBPREF PDI PDIB VDDA VSS
 
-* IREF runs into a self-cascode NMOS pair whose gate node is VCN itself: VCN sits one
-* M5 gate-source voltage above the triode drop of the lower device, which is where
-* the amplifier's mirror drains should stay. IREF keeps it live in PD.
+* IREF runs into a self-cascode NMOS pair whose gate node VCNS also drives the three
+* sinks. The amplifier's cascode gates hang on VCN behind XRF, so the sinks' release
+* charge is taken up by the IREF diode on the small VCNS node and does not have to
+* be pulled out of the amplifier's 7 pF. IREF keeps both live in PD.
 * Each PMOS generator copies the amplifier's devices at their current density and
 * length, under a copy of their header.
 
-* IREF SELF-CASCODE, VCN
+* IREF SELF-CASCODE, VCNS
 * The pass device joins the pin to the gate line; it carries no DC current and keeps
-* pin disturbances off VCN.
-XMNP IREF VDDA VCN VSS sg13_lv_nmos w=2u l=0.13u ng=1
+* pin disturbances off VCNS.
+XMNP IREF VDDA VCNS VSS sg13_lv_nmos w=2u l=0.13u ng=1
 * L = 1 um, not M5's 1.5 um: at 1.5 um this pair and its three copies put 2.6 times
-* the gate area on VCN, which the sinks' drains kick when PD falls, and every line
-* took 85 ns to return (bias_wake, ss_hot).
-XMNC IREF VCN NX VSS sg13_lv_nmos w=19u l=1u ng=4            ; M5 copy at its current per square (0.53 uA/um at L = 1 um, M5 0.35 at 1.5 um), gm/ID 21 (tables/gmid_nmos_tt.csv)
-XMNB NX VCN VSS VSS sg13_lv_nmos w=3.5u l=2u ng=1           ; triode, puts the mirror drain (FA, FB) at 0.17 V tt, 0.20 V ss_hot
+* the gate area on the line, and every line took 85 ns to return (bias_wake, ss_hot).
+XMNC IREF VCNS NX VSS sg13_lv_nmos w=19u l=1u ng=4           ; M5 copy at its current per square (0.53 uA/um at L = 1 um, M5 0.35 at 1.5 um), gm/ID 21 (tables/gmid_nmos_tt.csv)
+XMNR NX VDDA NB VSS sg13_lv_nmos w=2u l=0.13u ng=1           ; always on, copy of the sinks' middle cuts at 5 uA/um
+XMNB NB VCNS VSS VSS sg13_lv_nmos w=3.5u l=2u ng=1          ; triode, puts the mirror drain (FA, FB) at 0.17 V tt, 0.20 V ss_hot
+
+* VCN FILTER
+* 9 kohm against the amplifier's 7 pF of cascode gates. Larger values isolate VCN
+* better but leave the amplifier's own release charge on VCN for longer.
+XRF VCNS VCN VSS rhigh w=0.5u l=3u
+
+* SINKS
+* Each sink is cut twice in PD. The drain cut separates it from its parked line and
+* the middle cut opens its self-cascode, while XMD* holds the drain at VCNS. The
+* upper device then sits off with its drain near its working voltage, so at release
+* it only forms its weak-inversion channel. With the old single drain cut the sinks
+* sat in deep triode at VGS = VCN and returned 0.35 pC to VCN when PD fell.
 
 * VBPT, TAIL GATE: 15 UA
 XMHT HT PDI VDDA VDDA sg13_lv_pmos w=2u l=0.13u ng=1         ; header copy, 26 um x 15 / 190
 XM0R VBPT VBPT HT VDDA sg13_lv_pmos w=8.9u l=0.5u ng=1       ; M0 copy at 1.8 uA/um, gm/ID 12 (table, L = 0.5 um)
-XMKT1 VBPT PDIB KT VSS sg13_lv_nmos w=1u l=0.13u ng=1         ; cut, two in series against leakage
+XMKT1 VBPT PDIB KT VSS sg13_lv_nmos w=1u l=0.13u ng=1         ; drain cut, two in series against leakage
 XMKT2 KT PDIB ST VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XMST1 ST VCN SXT VSS sg13_lv_nmos w=28.5u l=1u ng=6         ; 1.5 x IREF pair
-XMST2 SXT VCN VSS VSS sg13_lv_nmos w=5.25u l=2u ng=1
+XMDT ST PDI VCNS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMST1 ST VCNS SXT VSS sg13_lv_nmos w=28.5u l=1u ng=6         ; 1.5 x IREF pair
+XMGT SXT PDIB TT VSS sg13_lv_nmos w=3u l=0.13u ng=1           ; middle cut
+XMST2 TT VCNS VSS VSS sg13_lv_nmos w=5.25u l=2u ng=1
 XMPT VBPT PKB VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1        ; park
 
 * VCP, CASCODE GATES: 60 UA
@@ -36,8 +51,10 @@ XM9C ZC VCP HC VDDA sg13_lv_pmos w=16u l=0.5u ng=2           ; 4 x the 15 uA siz
 XM7C VCP VCP ZC VDDA sg13_lv_pmos w=160u l=0.5u ng=16        ; M7 copy at 0.40 uA/um, gm/ID 19 (tables/gmid_pmos_tt.csv, L = 0.5 um)
 XMKC1 VCP PDIB KC VSS sg13_lv_nmos w=2u l=0.13u ng=1         ; 2 um for 60 uA
 XMKC2 KC PDIB SC VSS sg13_lv_nmos w=2u l=0.13u ng=1
-XMSC1 SC VCN SXC VSS sg13_lv_nmos w=114u l=1u ng=24          ; 6 x IREF pair
-XMSC2 SXC VCN VSS VSS sg13_lv_nmos w=21u l=2u ng=4
+XMDC SC PDI VCNS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMSC1 SC VCNS SXC VSS sg13_lv_nmos w=114u l=1u ng=24          ; 6 x IREF pair
+XMGC SXC PDIB TC VSS sg13_lv_nmos w=12u l=0.13u ng=2
+XMSC2 TC VCNS VSS VSS sg13_lv_nmos w=21u l=2u ng=4
 XMPC VCP PKB VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1
 
 * VBPREF, M9/M10 GATE AT (K-1) I_T/4: 20 UA
@@ -48,21 +65,11 @@ XM9R ZR VBPREF HR VDDA sg13_lv_pmos w=26.9u l=0.2u ng=4      ; M9 copy at 0.84 u
 XM7R VBPREF VCP ZR VDDA sg13_lv_pmos w=46.5u l=0.5u ng=5     ; M7 copy at 0.48 uA/um
 XMKR1 VBPREF PDIB KR VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XMKR2 KR PDIB SR VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XMSR1 SR VCN SXR VSS sg13_lv_nmos w=38u l=1u ng=8            ; 2 x IREF pair
-XMSR2 SXR VCN VSS VSS sg13_lv_nmos w=7u l=2u ng=1
+XMDR SR PDI VCNS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMSR1 SR VCNS SXR VSS sg13_lv_nmos w=38u l=1u ng=8            ; 2 x IREF pair
+XMGR SXR PDIB TR VSS sg13_lv_nmos w=4u l=0.13u ng=1
+XMSR2 TR VCNS VSS VSS sg13_lv_nmos w=7u l=2u ng=1
 XMPR VBPREF PKB VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1
-
-* VCN CHARGE BALANCE AT RELEASE
-* When PDI falls, the cut devices join the three sinks' drains (at 0 V in PD) to the
-* parked lines. The sinks leave deep triode for saturation and return their channel
-* and gate-drain charge to VCN, which rose by 120-190 mV and decayed through the IREF
-* diode with a 10-12 ns time constant; VCP, the most sensitive line, followed at -1.5
-* times (bias_wake, schematic: 47.6 ns at ss_hot; 13.7 ns in a debug copy whose sinks'
-* gates were held at VCN's value).
-* This MOS capacitor takes that charge back: its source and drain are on PDI, so its
-* channel forms as PDI falls and draws charge from VCN. It carries no DC current and in
-* PD its channel is off (VGS = VCN - VDDA < 0).
-XMQ PDI VCN PDI VSS sg13_lv_nmos w=94u l=1u ng=2             ; the sinks' L, so its charge tracks theirs over corners; width from sweeps in bias_wake at four corners with the amplifier's real gate loads: 88 um read 55 ns at ff_hot, 94 um 19 ns worst, 106 um 51 ns at ss_cold; at VCN = 0.45 V (tt) 6.9 fF per um, gm/(2 pi fT) from tables/gmid_nmos_tt.csv at L = 1 um, so 0.65 pF
 
 * PARK DRIVE
 * Falls slowly after PDI rises, so the sinks are cut before the lines are parked; rises
@@ -74,5 +81,6 @@ Cw_ht HT VSS 1f
 Cw_hc HC VSS 1f
 Cw_hr HR VSS 1f
 Cw_pkb PKB VSS 2f
+Cw_vcns VCNS VSS 5f
 
 .ends
