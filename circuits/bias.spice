@@ -20,7 +20,7 @@ XMNB NB VCNS VSS VSS sg13_lv_nmos w=3.5u l=2u ng=1          ; triode, puts the m
 * VCN FILTER
 * 9 kohm against the amplifier's 7 pF of cascode gates. Larger values isolate VCN
 * better but leave the amplifier's own release charge on VCN for longer.
-XRF VCNS VCN VSS rhigh w=0.5u l=3u
+XRF VCNS VCN VSS rhigh w=1u l=6u
 
 * SINKS
 * Each sink is cut twice in PD. The drain cut separates it from its parked line and
