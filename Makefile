@@ -40,6 +40,7 @@ RELEASE_CORNERS := tt,ss_hot,ss_cold,ff_hot
 bias-release:
 	rm -rf build/bias_release
 	$(PYTHON) docs/bias_release.py copies > build/bias_release.variants
+	git describe --always --dirty > build/bias_release/commit
 	for variant in $$(cat build/bias_release.variants); do \
 	  signoff sim -j 1 sweeps/bias_release.toml bias_wake -D variant=$$variant \
 	    --corner $(RELEASE_CORNERS) --out build/bias_release/runs/$$variant; \
@@ -52,6 +53,8 @@ bias-release:
 SWEEP_CORNERS := tt ss_hot ss_cold ff_hot
 wake-sweep:
 	rm -rf build/wake_sweep
+	mkdir -p build/wake_sweep
+	git describe --always --dirty > build/wake_sweep/commit
 	for corner in $(SWEEP_CORNERS); do \
 	  signoff sim -j 1 sweeps/wake_sweep.toml wake --corner $$corner --out build/wake_sweep/$$corner; \
 	done

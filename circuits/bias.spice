@@ -18,16 +18,17 @@ XMNR NX VDDA NB VSS sg13_lv_nmos w=2u l=0.13u ng=1           ; always on, copy o
 XMNB NB VCNS VSS VSS sg13_lv_nmos w=3.5u l=2u ng=1          ; triode, puts the mirror drain (FA, FB) at 0.17 V tt, 0.20 V ss_hot
 
 * VCN FILTER
-* 9 kohm against the amplifier's 7 pF of cascode gates. Larger values isolate VCN
-* better but leave the amplifier's own release charge on VCN for longer.
+* About 9 kohm (6 squares of rhigh) against the amplifier's 7 pF of cascode gates.
+* More would isolate VCN better but hold the amplifier's own release charge on VCN
+* for longer.
 XRF VCNS VCN VSS rhigh w=1u l=6u
 
 * SINKS
 * Each sink is cut twice in PD. The drain cut separates it from its parked line and
 * the middle cut opens its self-cascode, while XMD* holds the drain at VCNS. The
 * upper device then sits off with its drain near its working voltage, so at release
-* it only forms its weak-inversion channel. With the old single drain cut the sinks
-* sat in deep triode at VGS = VCN and returned 0.35 pC to VCN when PD fell.
+* it only forms its weak-inversion channel. A sink left on in PD sits in deep triode
+* at VGS = VCN and returns about 0.35 pC to the line when PD falls.
 
 * VBPT, TAIL GATE: 15 UA
 XMHT HT PDI VDDA VDDA sg13_lv_pmos w=2u l=0.13u ng=1         ; header copy, 26 um x 15 / 190

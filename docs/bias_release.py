@@ -2,7 +2,6 @@
 """Resized copies of hopra_bias for the bias_wake bench, and the page docs/bias_release.md."""
 import csv
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -52,12 +51,11 @@ def read_values(path):
     return figures
 
 
-def commit():
-    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
-                          capture_output=True, text=True, check=True).stdout.strip()
-    dirty = subprocess.run(["git", "status", "--porcelain", "circuits", "benches", "sweeps"],
-                           cwd=ROOT, capture_output=True, text=True, check=True).stdout.strip()
-    return head + (" with uncommitted changes to circuits, benches or sweeps" if dirty else "")
+def commit(runs):
+    stamp = Path(runs).parent / "commit"
+    if not stamp.exists():
+        raise SystemExit(f"bias_release: {stamp} is missing")
+    return stamp.read_text().strip()
 
 
 def report(runs):
@@ -120,7 +118,7 @@ def report(runs):
     out += [
         "",
         f"Worst figure: {worst:.1f} ns. Netlist: {', '.join(sorted(netlists)) or 'none'}."
-        f" Runs: `make bias-release` on commit {commit()}.",
+        f" Runs: `make bias-release` on commit {commit(runs)}.",
     ]
     if missing:
         out += ["", "Not run: " + ", ".join(missing) + "."]

@@ -92,3 +92,13 @@ After the comparator moved to OP/ON and gain attempt 2 was merged, the held chan
 Read again at review, the bias_wake bench's load devices were not the amplifier's: M0 at 40u (the amplifier's is 104u), M5/M6 at 20u x 0.5u (240u x 1.5u), XM11/XM12 at 10u x 0.5u (120u x 1u), M7/M8 at 20u x 0.5u (192u x 0.5u). They had been smaller than the amplifier's devices from the first cut, and gain attempt 2 widened the gap. Every bias_wake figure above, XMQ's two trims among them, was read on that light load; the stage's wake row, which runs the whole macro, was not affected. With the amplifier's real sizes in the bench (and M9/M10 at 100u x 0.2u straight on VBPREF, heavier than the PRE switch path) bias_wake read 61.3 ns at tt, 69.3 at ss_hot, 62.1 at ss_cold and 58.2 at ff_hot (bias_wake, schematic), against 45. VCP was last: parked at VDDA, it carries about 1.5 pF of M7/M8 gate, and 15 uA slews it back to 0.49 V in about 70 ns.
 Fix: the VCP branch runs at 60 uA (header, XM9C, XM7C and its sink four times wider, the cut devices 2 um), which costs about 45 uA at 1.2 V. Its sink at six times the IREF pair returns more charge to VCN when PD falls, and VCN, now carrying M5, M6, XM11 and XM12 (about 7 pF), can only recover through the 10 uA IREF diode, so XMQ was swept again on the corrected bench: 88 um read a worst of 55.4 ns (ff_hot), 94 um 19.1 ns (ss_cold), 100 um 30.9, 106 um 51.2, 112 um 65.8 and 118 um 77.2 ns. At 94u/1u bias_wake reads 14.9 ns at tt, 16.7 at ss_hot, 19.1 at ss_cold and 12.6 at ff_hot; the line values moved by at most 2.2 mV (VCP at ss_hot), the block draws 100 uA active at ss_hot (bias_ion_ua) and its PD share in this bench is 6.0 nA at ff_hot. The width window that meets the row is only about +-6 %, so the balance of XMQ against the sinks depends on their matching; a wake-up that does not rest on that balance (VCP parked near its working value, or a brief release boost) is the better fix and is not built. The whole-macro figures after this change are those of the CI run named in the README.
 
+
+## Bias release rested on a narrow charge balance
+XMQ met bias_wake over only about +-6 % of its width (88 um read 55.4 ns at ff_hot, 106 um 51.2 ns at ss_cold), so extraction, the PDI edge or model error could undo it. The cause was the sinks' PD state. Cut only at the drain, each sink sat in deep triode at VGS = VCN with a fully inverted channel and returned about 0.35 pC when its drain rose at release. VCN carries about 7 pF of the amplifier's cascode gates and recovers only through the 10 uA IREF diode (time constant about 60 ns), and VCP follows VCN's error at about 1.5 times. With XMQ removed, bias_wake read 132.5 ns at tt (a copy of the bias_wake deck, schematic).
+
+Three attempts that missed the row, each in a copy of the bias_wake deck (schematic, commit 3d8af8b otherwise):
+- VCN behind a 136 kohm rhigh filter, the sinks and the IREF diode on their own line VCNS. VCN stayed within 5 mV, but the sinks' line still jumped 160 mV and VCP took 54.4 ns at tt. With XMQ moved onto VCNS the window was still narrow (80 um read 43.3 ns, 60 um 55.2 ns at tt).
+- VCP parked at VCN instead of VDDA and its branch back at 15 uA. VCP then had to rise 0.35 V at ff_hot and took 68.7 ns there.
+- Sinks opened in the middle of their self-cascode as well, with their drains held at VCN in PD but no filter. The worst nominal figure was 39.8 ns at ss_cold, and with XMSC1 at 1.2 times its width 45.9 ns.
+
+The fix in circuits/bias.spice keeps the drain cuts, adds a middle cut in each self-cascode with a matched always-on copy (XMNR) in the IREF branch, holds each sink's drain at VCNS in PD (XMD*), and puts VCN behind a 6-square rhigh (XRF, about 9 kohm). XMQ is gone. Each sink's upper device is then off in PD with its drain near its working voltage and forms only its weak-inversion channel at release. The filter keeps the remaining charge on the small VCNS node, where the IREF diode takes it up with a time constant of 13 to 20 ns. Its figures over the corners and over the width of XMSC1 and XRF are in docs/bias_release.md (`make bias-release`). The bias block's PD share in the bias_wake bench fell from 6.0 to 4.6 nA at ff_hot.
