@@ -99,7 +99,7 @@ def report(runs):
         "",
         "We resize one device at a time to 0.8, 1.0 and 1.2 times its drawn width and run the"
         " bias_wake bench at every corner. Each copy of the circuit is made in build/ by the make"
-        " target; the product netlist is never changed. The row (at most"
+        " target, and the product netlist is never changed. The row (at most"
         f" {LIMIT_NS:g} ns for every line back within 5 mV after PDI falls) must hold in every cell"
         " of the table.",
         "",
