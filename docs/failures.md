@@ -103,3 +103,14 @@ With the core drawn, the loop bench prints pm but no fp3_ratio (`signoff sim sig
 
 ## No operating point at ss_cold with the input array's dummies
 With the core extracted (commit 0bef739), `signoff sim signoff/hopra.toml loop --corner ss_cold` stopped at the first time point ("Transient op failed, timestep too small", trouble with node xdphi1.m, a bench driver), while the schematic ran (pm 77.5 deg, fp3_ratio 4.27). The input array then had a six-finger dummy at each row end, 48 PMOS fingers with gate, source, drain and well all on TAIL, which floats while PD is high. Copies of that deck converged with those 48 fingers removed, and with 8 or 16 of them kept; zeroing their junction areas did not help. The dummies are now two fingers each (16 in all), and the same command reads pm 76.6 deg at ss_cold (commit 082f83c); cmloop there reads 78.3 deg.
+
+
+## Bias release rested on a narrow charge balance
+XMQ met bias_wake over only about +-6 % of its width (88 um read 55.4 ns at ff_hot, 106 um 51.2 ns at ss_cold), so extraction, the PDI edge or model error could undo it. The cause was the sinks' PD state. Cut only at the drain, each sink sat in deep triode at VGS = VCN with a fully inverted channel and returned about 0.35 pC when its drain rose at release. VCN carries about 7 pF of the amplifier's cascode gates and recovers only through the 10 uA IREF diode (time constant about 60 ns), and VCP follows VCN's error at about 1.5 times. With XMQ removed, bias_wake read 132.5 ns at tt (a copy of the bias_wake deck, schematic).
+
+Three attempts that missed the row, each in a copy of the bias_wake deck (schematic, commit 3d8af8b otherwise):
+- VCN behind a 136 kohm rhigh filter, the sinks and the IREF diode on their own line VCNS. VCN stayed within 5 mV, but the sinks' line still jumped 160 mV and VCP took 54.4 ns at tt. With XMQ moved onto VCNS the window was still narrow (80 um read 43.3 ns, 60 um 55.2 ns at tt).
+- VCP parked at VCN instead of VDDA and its branch back at 15 uA. VCP then had to rise 0.35 V at ff_hot and took 68.7 ns there.
+- Sinks opened in the middle of their self-cascode as well, with their drains held at VCN in PD but no filter. The worst nominal figure was 39.8 ns at ss_cold, and with XMSC1 at 1.2 times its width 45.9 ns.
+
+The fix in circuits/bias.spice keeps the drain cuts, adds a middle cut in each self-cascode with a matched always-on copy (XMNR) in the IREF branch, holds each sink's drain at VCNS in PD (XMD*), and puts VCN behind a 6-square rhigh (XRF, about 9 kohm). XMQ is gone. Each sink's upper device is then off in PD with its drain near its working voltage and forms only its weak-inversion channel at release. The filter keeps the remaining charge on the small VCNS node, where the IREF diode takes it up with a time constant of 13 to 20 ns. Its figures over the corners and over the width of XMSC1 and XRF are in docs/bias_release.md (`make bias-release`). The bias block's PD share in the bias_wake bench fell from 6.0 to 4.6 nA at ff_hot. On the whole circuit (schematic, the circuits of commit e999a87, `signoff sim signoff/hopra.toml BENCH --corner C`) pd reads 148.0 nA at ff_hot with a bias share of 2.5 nA, power 0.601 mW at tt, wake 199.5, 200.5, 200.5 and 199.5 ns at tt, ss_hot, ss_cold and ff_hot, and stage max_err 4.07, cm_err 5.58 and hold 0.28 mV at tt (3.28, 10.27 and 3.11 mV at ss_cold).
