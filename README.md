@@ -59,7 +59,7 @@ Figures from the CI run of 2026-12-25 (`.ci/run` with an empty HOME on a clean c
 
 ## Tools
 
-The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, Python 3 and `signoff`, the sign-off command installed on the project's machines. `signoff` runs the benches at every corner and holds each figure to the specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending.
+The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, KLayout (its `klayout` command, which draws the kit's device PCells), Python 3 with gdstk (requirements.txt) and `signoff`, the sign-off command installed on the project's machines. `signoff` runs the benches at every corner and holds each figure to the specification; on the drawn core it also runs the kit's KLayout DRC deck, Magic's extraction and netgen's LVS. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending.
 
 ## Commands
 
@@ -67,20 +67,32 @@ Both commands do their own set-up on a fresh machine.
 
 | Command | What it does |
 |---|---|
-| `make demo` | runs the whole stage at tt (benches/stage.sp) and draws its output to docs/stage_tt.png |
-| `make test` | runs `signoff run` on every configuration in signoff/ and prints signoff/pending first; `.ci/run` calls it |
+| `make demo` | draws the core, runs the whole stage at tt (benches/stage.sp) and draws its output to docs/stage_tt.png |
+| `make test` | draws the core and runs `signoff run` on every configuration in signoff/ (hopra.toml, then hopra_core.toml), printing signoff/pending first; `.ci/run` calls it |
 
-While designing, `make sim BENCH=settle CORNER=ss_hot` runs one bench at one corner, `make tables` regenerates the gm/ID tables, and `make results LABEL=...` rewrites the results table from the values.csv files under build/.
+While designing:
 
-CI's wall time (design review R12) is printed by .ci/run at its end as 'ci: make test took N s'. The last whole run, `.ci/run` with an empty HOME on a clean clone of commit bcd76b1 on 2026-12-25, took 1631 s and ended SIGNOFF OPEN (every failed item on signoff/pending); the results table above is from it.
+| Command | What it does |
+|---|---|
+| `make sim BENCH=settle CORNER=ss_hot` | one bench at one corner, from sweeps/design.toml: every bench of signoff/hopra.toml and the designer decks (amp_pmcheck, amp_cl, scnet_load, clkgen_ls, clkgen_pd, clkgen_phase, comp_pd) |
+| `make layout` | writes the drawn core to build/layout/hopra_core.gds (layout/core.py); `make layout-png` redraws docs/core_layout.png |
+| `make crossings` | each block's shortest bench at the crossings of supply, temperature and process that the sign-off corners miss, recorded in docs/crossings.md |
+| `make bias-release` | bias_wake at every corner with the bias block's critical devices at 0.8, 1.0 and 1.2 times their width, recorded in docs/bias_release.md |
+| `make wake-sweep` | the wake-up over every release offset at every corner, recorded in docs/wake_sweep.md; CI's wake bench keeps the offsets that this sweep finds worst |
+| `make tables` | regenerates the gm/ID tables |
+| `make results LABEL=...` | rewrites the results table from the values.csv files under build/ |
+
+CI's wall time (design review R12) is printed by .ci/run at its end as 'ci: make test took N s'. CI_TIME_LINE
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
-| circuits/ | one hand-written subcircuit a file: amp, cmfb, core, bias, scnet (with the hold switches), clkgen, comp, and the macro hopra |
-| benches/ | ngspice decks: one for each locked row, block benches of the designers, and the fixture hopra_tb.inc (source impedances, references, loads) |
+| circuits/ | one hand-written subcircuit a file: amp, cmfb, core (the drawn leaf: amp and cmfb), bias, scnet (with the hold switches), clkgen, comp, and the macro hopra |
+| layout/ | core.py, the gdstk script that draws hopra_core, with pcells.py (one kit PCell a KLayout run) and snapshot.py (the picture) |
+| benches/ | ngspice decks: one for each locked row, the project's own rows, the designer decks, and the fixture hopra_tb.inc (source impedances, references, loads) |
 | tables/ | gm/ID tables of sg13_lv_nmos and sg13_lv_pmos at tt and ff_hot, and the leakage table, with their generator gmid.py |
-| signoff/ | the configuration hopra.toml, the copy of the locked limits, and pending |
+| signoff/ | the configurations hopra.toml (whole circuit, kind models) and hopra_core.toml (the drawn core, kind analog), the copies of the locked limits, and pending |
+| sweeps/ | configurations kept out of CI: the designer decks, the crossings, the bias release and the wake sweep |
 | tests/faults/ | planted bugs, each a patch that signoff applies to a copy |
-| docs/ | review.md (the design review and the run that shows each finding), failures.md, plots |
+| docs/ | review.md (the design review and the run that shows each finding), failures.md, the recorded sweeps (crossings.md, bias_release.md, wake_sweep.md) with their generators, plots |

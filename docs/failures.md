@@ -114,3 +114,6 @@ Three attempts that missed the row, each in a copy of the bias_wake deck (schema
 - Sinks opened in the middle of their self-cascode as well, with their drains held at VCN in PD but no filter. The worst nominal figure was 39.8 ns at ss_cold, and with XMSC1 at 1.2 times its width 45.9 ns.
 
 The fix in circuits/bias.spice keeps the drain cuts, adds a middle cut in each self-cascode with a matched always-on copy (XMNR) in the IREF branch, holds each sink's drain at VCNS in PD (XMD*), and puts VCN behind a 6-square rhigh (XRF, about 9 kohm). XMQ is gone. Each sink's upper device is then off in PD with its drain near its working voltage and forms only its weak-inversion channel at release. The filter keeps the remaining charge on the small VCNS node, where the IREF diode takes it up with a time constant of 13 to 20 ns. Its figures over the corners and over the width of XMSC1 and XRF are in docs/bias_release.md (`make bias-release`). The bias block's PD share in the bias_wake bench fell from 6.0 to 4.6 nA at ff_hot. On the whole circuit (schematic, the circuits of commit e999a87, `signoff sim signoff/hopra.toml BENCH --corner C`) pd reads 148.0 nA at ff_hot with a bias share of 2.5 nA, power 0.601 mW at tt, wake 199.5, 200.5, 200.5 and 199.5 ns at tt, ss_hot, ss_cold and ff_hot, and stage max_err 4.07, cm_err 5.58 and hold 0.28 mV at tt (3.28, 10.27 and 3.11 mV at ss_cold).
+
+## settle found no operating point at ss_cold on the extracted core
+With the drawn core and the new bias merged (commit da3eb71), `signoff sim signoff/hopra.toml settle --corner ss_cold` stopped at its first time point ("Transient op failed, timestep too small", trouble with node xtb.vinp, the input pin behind the bench's 1 kohm). In PD the input switches, the sampling plates and the amplifier's inputs have no DC path, so the operating point rests on gmin stepping, which had already failed on loop, cmloop and gain at other crossings. rshunt = 1e12 ohm now stands in the [spice] options of signoff/hopra.toml for every bench, not deck by deck. The same command then read 23.0 ns (extracted core).
