@@ -322,8 +322,11 @@ OUTPUT_ROWS = [
 ]
 
 # Trunks on metal3, x in um. Side A (FA, ON) left, side B right, every pair mirrored.
-CENTRE = ["VSS", "VDDA", "TAIL", "VCN", "VCP", "VBPT", "PDI", "VCMO", "VCMCTL", "VBPREF",
-          "P1", "P1B", "P2", "P2B", "PRE", "PREB", "HS0"]
+# The clock trunks sit in the middle and quiet lines at both ends, so XP and XN run
+# beside a supply and a bias line each. With PREB beside XN the extracted core put
+# 0.94 fF from PREB on XN alone, and the first sample after PD was 1.2 mV off (wake).
+CENTRE = ["VDDA", "VCP", "VBPT", "TAIL", "PDI", "VCMCTL", "P1", "P1B", "PRE",
+          "PREB", "P2", "P2B", "HS0", "VBPREF", "VCMO", "VCN", "VSS"]
 PAIRS = [("XP", "XN"), ("FA", "FB"), ("G3", "G4"), ("D3B", "D4B"), ("ON", "OP"), ("SA", "SB"),
          ("HA", "HB"), ("RA2", "RA1"), ("RB2", "RB1")]
 TRUNKS = {net: (k - (len(CENTRE) - 1) / 2) * PITCH * 1.5 for k, net in enumerate(CENTRE)}
