@@ -119,4 +119,4 @@ The fix in circuits/bias.spice keeps the drain cuts, adds a middle cut in each s
 With the drawn core and the new bias merged (commit da3eb71), `signoff sim signoff/hopra.toml settle --corner ss_cold` stopped at its first time point ("Transient op failed, timestep too small", trouble with node xtb.vinp, the input pin behind the bench's 1 kohm). In PD the input switches, the sampling plates and the amplifier's inputs have no DC path, so the operating point rests on gmin stepping, which had already failed on loop, cmloop and gain at other crossings. rshunt = 1e12 ohm now stands in the [spice] options of signoff/hopra.toml for every bench, not deck by deck. The same command then read 23.0 ns (extracted core).
 
 ## First sample after PD off by 0.25 % on the extracted core
-With the drawn core merged, wake at ss_hot read 300.5 ns against 250 (`signoff sim signoff/hopra.toml wake --corner ss_hot`, extracted core, commit da3eb71): the first amplified sample after PD (0.49836 V) stood 1.23 mV above the settled 0.49713 V, and only the next one was within 0.1 %. The schematic core read 200.5 ns with the same bias, and so did the extracted core with the old bias (a one-offset copy of the wake deck at release offset 98.9 ns), so the layout was the cause. The extraction put 0.94 fF from PREB on XN and none on XP: PREB's metal3 trunk ran beside XN's over the core's whole height. PREB rises once, when PRE ends after S2 has opened, so its charge lands on XN in the first sample only. The trunks are now ordered with the clock lines in the middle and a supply and a bias line on each side of the XP/XN pair; PREB no longer reaches XN above 0.1 fF. The same one-offset deck then read 200.5 ns, with the first sample 33 uV from the settled value (extracted core, commit after 0f2a09c).
+With the drawn core merged, wake at ss_hot read 300.5 ns against 250 (`signoff sim signoff/hopra.toml wake --corner ss_hot`, extracted core, commit da3eb71): the first amplified sample after PD (0.49836 V) stood 1.23 mV above the settled 0.49713 V, and only the next one was within 0.1 %. The schematic core read 200.5 ns with the same bias, and so did the extracted core with the old bias (a one-offset copy of the wake deck at release offset 98.9 ns), so the layout was the cause. The extraction put 0.94 fF from PREB on XN and none on XP: PREB's metal3 trunk ran beside XN's over the core's whole height. PREB rises once, when PRE ends after S2 has opened, so its charge lands on XN in the first sample only. The trunks are now ordered with the clock lines in the middle and a supply and a bias line on each side of the XP/XN pair; PREB no longer reaches XN above 0.1 fF. The same one-offset deck then read 200.5 ns, with the first sample 33 uV from the settled value (extracted core, commit aa87ee5).
