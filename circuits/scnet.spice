@@ -76,17 +76,15 @@ XMS7NN ON P2H VOUTN VSS sg13_lv_nmos w=90u l=0.5u ng=20
 XMS7PN ON P2HB VOUTN VDDA sg13_lv_pmos w=180u l=0.2u ng=40
 
 * S7 CHARGE DUMMIES
-* Each dummy gate is fed through its own resistor, so a dummy forms only after
-* both halves of S7 are off and takes its whole channel charge from the pin. S5
-* stays closed until S7 is open, so the pin's share of S7's charge is set by the
-* capacitances: 0.54 of S7's width nulls the held step at tt, ss and ff (hold_err_mv).
-XRD7NP P2HB GD7NP VSS rppd w=1u l=4u                          ; 1.1 kohm, 4 squares of rppd
-XRD7NN P2HB GD7NN VSS rppd w=1u l=4u
-XRD7PP P2H GD7PP VSS rppd w=1u l=4u
-XRD7PN P2H GD7PN VSS rppd w=1u l=4u
-XMD7NP VOUTP GD7NP VOUTP VSS sg13_lv_nmos w=48.6u l=0.5u ng=20
-XMD7PP VOUTP GD7PP VOUTP VDDA sg13_lv_pmos w=97.2u l=0.2u ng=40
-XMD7NN VOUTN GD7NN VOUTN VSS sg13_lv_nmos w=48.6u l=0.5u ng=20
-XMD7PN VOUTN GD7PN VOUTN VDDA sg13_lv_pmos w=97.2u l=0.2u ng=40
+* The dummy gates sit on the P2H and P2HB lines themselves. Through 1.1 kohm of rppd
+* they formed 0.3 ns late, and each pin stayed more than 1 mV from its held value
+* for 1.5 ns after P2H fell (stage, tt). Driven directly they absorb the charge of
+* S7 during the same edge: within 1 mV after 0.4-0.5 ns at tt, ss_cold and ff_hot,
+* held change 0.7-4.4 mV at 0.54 of S7's width. The first 0.3 ns still see about
+* 0.1 V on the low pin, which S7's NMOS releases before the dummy's channel forms.
+XMD7NP VOUTP P2HB VOUTP VSS sg13_lv_nmos w=48.6u l=0.5u ng=20
+XMD7PP VOUTP P2H VOUTP VDDA sg13_lv_pmos w=97.2u l=0.2u ng=40
+XMD7NN VOUTN P2HB VOUTN VSS sg13_lv_nmos w=48.6u l=0.5u ng=20
+XMD7PN VOUTN P2H VOUTN VDDA sg13_lv_pmos w=97.2u l=0.2u ng=40
 
 .ends
