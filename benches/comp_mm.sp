@@ -43,8 +43,9 @@ CTEST vtest 0 100p
 * CKC rises at 0.5 ns + j 5 ns, and the StrongARM decides on each edge of P2 once
 * its plates have settled; decision j (12 to 19) sees v0 + (j - 12) dv. The pins
 * move 1.3 mV/ns at most, against a 0.2 ns time constant, so each decision sees a
-* settled level. The first decision of P2 (55.5 ns) follows a whole PHI1 of reset
-* and fires about 1 mV lower than the later ones, so the ramp keeps it 10 mV below.
+* settled level. The first decision of P2 (55.5 ns) follows a whole PHI1 of reset,
+* and in one seed it fired 0.5 mV below a level that a later decision had read low,
+* so the ramp keeps it 10 mV below and every level is read by a later decision.
 BVD vd 0 V = {v0} + {dv}*(time - 60.5n)/5n - 10m*(time < 58n)
 BVP vp_s 0 V = 0.57 + 0.5*v(vd)
 BVN vn_s 0 V = 0.57 - 0.5*v(vd)
