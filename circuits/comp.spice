@@ -87,15 +87,16 @@ XMKNC MK2 P2D VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
 * PMOS for the kit's lower A_VT (2.2 against 3.9 mV um) and for the input common
 * mode near 0.45 V. The test margin is about 20 mV, so the pair is 16 um x 1 um.
 * At 3u x 0.4u the threshold spread was 7.5 mV sigma referred to the output
-* (comp_mm, 20 seeds); at 16u x 1u it is 3.6 mV.
+* (comp_mm, 20 seeds); at 16u x 1u it is 3.5 mV. The latch stays at minimum
+* length: at 2u x 0.4-0.5u it regenerated too slowly at ss_hot, and the threshold
+* there rose by 16 mV.
 XMT S CKN VDDA VDDA sg13_lv_pmos w=2u l=0.3u ng=1             ; L = 0.3 um: 0.4 nA/um off at ff_hot (leakage table)
 XMIP XA INP S VDDA sg13_lv_pmos w=16u l=1u ng=8
 XMIN XB INN S VDDA sg13_lv_pmos w=16u l=1u ng=8
-* LATCH, LONGER THAN MINIMUM FOR MATCHING
-XM3 OA OB XA VDDA sg13_lv_pmos w=2u l=0.4u ng=1
-XM4 OB OA XB VDDA sg13_lv_pmos w=2u l=0.4u ng=1
-XM5 OA OB VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1
-XM6 OB OA VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1
+XM3 OA OB XA VDDA sg13_lv_pmos w=1u l=0.13u ng=1
+XM4 OB OA XB VDDA sg13_lv_pmos w=1u l=0.13u ng=1
+XM5 OA OB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XM6 OB OA VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XMRA XA CKN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMRB XB CKN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMRC OA CKN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1

@@ -76,12 +76,11 @@ XMS7NN ON P2H VOUTN VSS sg13_lv_nmos w=90u l=0.5u ng=20
 XMS7PN ON P2HB VOUTN VDDA sg13_lv_pmos w=180u l=0.2u ng=40
 
 * S7 CHARGE DUMMIES
-* The dummy gates sit on the P2H and P2HB lines themselves. Through 1.1 kohm of rppd
-* they formed 0.3 ns late, and each pin stayed more than 1 mV from its held value
-* for 1.5 ns after P2H fell (stage, tt). Driven directly they absorb the charge of
-* S7 during the same edge: within 1 mV after 0.4-0.5 ns at tt, ss_cold and ff_hot,
-* held change 0.7-4.4 mV at 0.54 of S7's width. The first 0.3 ns still see about
-* 0.1 V on the low pin, which S7's NMOS releases before the dummy's channel forms.
+* The dummy gates sit on the P2H and P2HB lines themselves. Fed through 1.1 kohm of
+* rppd they formed 0.3 ns late, and the pins stayed more than 1 mV from their held
+* values for 1.5 ns after P2H fell; driven directly, 0.36-0.51 ns over the corners.
+* The low pin still dips by about 0.1 V for 0.3 ns, because S7's NMOS releases its
+* charge in the first half of the P2H edge and the dummy takes it in the second half.
 XMD7NP VOUTP P2HB VOUTP VSS sg13_lv_nmos w=48.6u l=0.5u ng=20
 XMD7PP VOUTP P2H VOUTP VDDA sg13_lv_pmos w=97.2u l=0.2u ng=40
 XMD7NN VOUTN P2HB VOUTN VSS sg13_lv_nmos w=48.6u l=0.5u ng=20

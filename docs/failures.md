@@ -92,3 +92,17 @@ After the comparator moved to OP/ON and gain attempt 2 was merged, the held chan
 Read again at review, the bias_wake bench's load devices were not the amplifier's: M0 at 40u (the amplifier's is 104u), M5/M6 at 20u x 0.5u (240u x 1.5u), XM11/XM12 at 10u x 0.5u (120u x 1u), M7/M8 at 20u x 0.5u (192u x 0.5u). They had been smaller than the amplifier's devices from the first cut, and gain attempt 2 widened the gap. Every bias_wake figure above, XMQ's two trims among them, was read on that light load; the stage's wake row, which runs the whole macro, was not affected. With the amplifier's real sizes in the bench (and M9/M10 at 100u x 0.2u straight on VBPREF, heavier than the PRE switch path) bias_wake read 61.3 ns at tt, 69.3 at ss_hot, 62.1 at ss_cold and 58.2 at ff_hot (bias_wake, schematic), against 45. VCP was last: parked at VDDA, it carries about 1.5 pF of M7/M8 gate, and 15 uA slews it back to 0.49 V in about 70 ns.
 Fix: the VCP branch runs at 60 uA (header, XM9C, XM7C and its sink four times wider, the cut devices 2 um), which costs about 45 uA at 1.2 V. Its sink at six times the IREF pair returns more charge to VCN when PD falls, and VCN, now carrying M5, M6, XM11 and XM12 (about 7 pF), can only recover through the 10 uA IREF diode, so XMQ was swept again on the corrected bench: 88 um read a worst of 55.4 ns (ff_hot), 94 um 19.1 ns (ss_cold), 100 um 30.9, 106 um 51.2, 112 um 65.8 and 118 um 77.2 ns. At 94u/1u bias_wake reads 14.9 ns at tt, 16.7 at ss_hot, 19.1 at ss_cold and 12.6 at ff_hot; the line values moved by at most 2.2 mV (VCP at ss_hot), the block draws 100 uA active at ss_hot (bias_ion_ua) and its PD share in this bench is 6.0 nA at ff_hot. The width window that meets the row is only about +-6 %, so the balance of XMQ against the sinks depends on their matching; a wake-up that does not rest on that balance (VCP parked near its working value, or a brief release boost) is the better fix and is not built. The whole-macro figures after this change are those of the CI run named in the README.
 
+
+## Test comparator's threshold spread under mismatch
+The new comp_mm bench read a threshold spread of 7.46 mV sigma over 20 seeds, referred to the differential output, against the 3.8 mV that the 20 mV test margin leaves the comparator (row comp_mismatch; `signoff sim signoff/hopra.toml comp_mm --corner tt` on commit 004d80c's bench with the comparator of 3d8af8b, schematic). The 3u x 0.4u input pair set most of it. In copies of the deck with edited netlists and the same 20 seeds, a pair of four times the area gave 4.7 mV, while longer latch devices alone gave 7.2 mV. The pair is now 16u x 1u and the latch devices 2u x 0.4u (PMOS) and 2u x 0.5u (NMOS), which reads 3.61 mV (comp_mm, commit ce4ac3f). Plates of 12u x 12u would give 3.07 mV, but they add about 0.1 pF to each amplifier output, so they were left out.
+
+A first version of the bench ramped the fine search from 0.5 mV below the last level that the coarse search had read low, and in one seed the first decision of P2 fired on it. The ramp now holds that first decision 10 mV below.
+
+## Stage output offset over its share of the test margin
+margin_mm reads the whole circuit's output offset at 6.14 mV sigma over 20 seeds (mean 0.83 mV), against the 5.5 mV left to the stage (row test_offset; `signoff sim signoff/hopra.toml margin_mm --corner tt`, commit ce4ac3f, schematic). Every seed fires on the settled full-scale output, whose mean is 496.6 mV. The amplifier's offset times 1/beta (1.52 mV from the offset row, about 5.3 mV) is most of it, and the rest was not run apart. With the comparator's 3.61 mV the two add to 7.12 mV, so the 20 mV margin is 2.8 sigma and about 0.25 % of good parts would report THFAIL, against the 0.13 % aimed at. No fix is in this change. The amplifier's offset is the main lever, and larger comparator plates would take back about 0.3 mV of the total.
+
+## S7 gate resistors to shorten the opening transient
+When S7 opens, the low pin dips by about 0.1 V for 0.3 ns before the NMOS dummy forms, and the pins used to stay more than 1 mV from their held values for 1.5 ns (stage, tt: 101.4 mV and 1.53 ns, commit 004d80c's bench on the circuits of 3d8af8b). Attempts on shortened copies of the stage deck (samples 2 to 6, 760 ns, ngspice directly, tt unless named):
+- rppd of 2 um in series with every S7 gate, dummies on the lines: 57-66 mV, but the held change rose to 11.6 mV (row hold, at most 10). With dummies at 0.45 and 0.36 of S7 it was 29.5 and 49.0 mV, and at 0.60 it was 8.4 mV at -0.15 V input.
+- rppd of 2 um on the NMOS gates alone: 62 mV and 5.5 mV held change at tt, but the deck found no operating point at ss_cold.
+Kept: the dummies driven straight from P2H and P2HB, with no resistor anywhere. The dip is as large as before (84-103 mV over the four corners), but the pins are within 1 mV after 0.36-0.51 ns, and hold reads 0.7-4.4 mV (stage at the four corners, commit 6f6c871).
