@@ -94,12 +94,14 @@ Fix: the VCP branch runs at 60 uA (header, XM9C, XM7C and its sink four times wi
 
 
 ## Test comparator's threshold spread under mismatch
-The new comp_mm bench read a threshold spread of 7.46 mV sigma over 20 seeds, referred to the differential output, against the 3.8 mV that the 20 mV test margin leaves the comparator (row comp_mismatch; `signoff sim signoff/hopra.toml comp_mm --corner tt` on commit 004d80c's bench with the comparator of 3d8af8b, schematic). The 3u x 0.4u input pair set most of it. In copies of the deck with edited netlists and the same 20 seeds, a pair of four times the area gave 4.7 mV, while longer latch devices alone gave 7.2 mV. The pair is now 16u x 1u and the latch devices 2u x 0.4u (PMOS) and 2u x 0.5u (NMOS), which reads 3.61 mV (comp_mm, commit ce4ac3f). Plates of 12u x 12u would give 3.07 mV, but they add about 0.1 pF to each amplifier output, so they were left out.
+The new comp_mm bench read a threshold spread of 7.46 mV sigma over 20 seeds, referred to the differential output, against the 3.8 mV that the 20 mV test margin leaves the comparator (row comp_mismatch; `signoff sim signoff/hopra.toml comp_mm --corner tt` on commit 004d80c's bench with the comparator of 3d8af8b, schematic). The 3u x 0.4u input pair set most of it. In copies of the deck with edited netlists and the same 20 seeds, a pair of four times the area gave 4.7 mV, while longer latch devices alone gave 7.2 mV. The pair is now 16u x 1u and reads 3.51 mV (comp_mm, commit 9a2a7f4). Plates of 12u x 12u took a 16u x 1u pair to 3.07 mV (with the longer latch below), but they add about 0.1 pF to each amplifier output, so they were left out.
+
+The first fix also lengthened the latch (2u x 0.4u PMOS, 2u x 0.5u NMOS) and read 3.61 mV at tt, but comp_th at ss_hot then read 489.6 mV at output CM 0.57 V and a threshold error of 20.1 mV (row comp_threshold, at most 10; `signoff sim signoff/hopra.toml comp_th --corner ss_hot`, commit 6f6c871). The longer latch regenerates too slowly at ss_hot. The comp_mm deck without mismatch at ss_hot read +16.5 mV with that latch and +0.6 mV with the minimum-length latch, which is now back.
 
 A first version of the bench ramped the fine search from 0.5 mV below the last level that the coarse search had read low, and in one seed the first decision of P2 fired on it. The ramp now holds that first decision 10 mV below.
 
 ## Stage output offset over its share of the test margin
-margin_mm reads the whole circuit's output offset at 6.14 mV sigma over 20 seeds (mean 0.83 mV), against the 5.5 mV left to the stage (row test_offset; `signoff sim signoff/hopra.toml margin_mm --corner tt`, commit ce4ac3f, schematic). Every seed fires on the settled full-scale output, whose mean is 496.6 mV. The amplifier's offset times 1/beta (1.52 mV from the offset row, about 5.3 mV) is most of it, and the rest was not run apart. With the comparator's 3.61 mV the two add to 7.12 mV, so the 20 mV margin is 2.8 sigma and about 0.25 % of good parts would report THFAIL, against the 0.13 % aimed at. No fix is in this change. The amplifier's offset is the main lever, and larger comparator plates would take back about 0.3 mV of the total.
+margin_mm reads the whole circuit's output offset at 6.14 mV sigma over 20 seeds (mean 0.82 mV), against the 5.5 mV left to the stage (row test_offset; `signoff sim signoff/hopra.toml margin_mm --corner tt`, commit 9a2a7f4, schematic). Every seed fires on the settled full-scale output, whose mean is 496.7 mV (lowest 485.8 mV). The amplifier's offset times 1/beta (1.52 mV from the offset row, about 5.3 mV) is most of it, and the rest was not run apart. With the comparator's 3.51 mV the two add to 7.07 mV, so the 20 mV margin is 2.8 sigma and about 0.23 % of good parts would report THFAIL, against the 0.13 % aimed at. No fix is in this change. The amplifier's offset is the main lever, and larger comparator plates would take back about 0.3 mV of the total.
 
 ## S7 gate resistors to shorten the opening transient
 When S7 opens, the low pin dips by about 0.1 V for 0.3 ns before the NMOS dummy forms, and the pins used to stay more than 1 mV from their held values for 1.5 ns (stage, tt: 101.4 mV and 1.53 ns, commit 004d80c's bench on the circuits of 3d8af8b). Attempts on shortened copies of the stage deck (samples 2 to 6, 760 ns, ngspice directly, tt unless named):
