@@ -120,3 +120,20 @@ With the drawn core and the new bias merged (commit da3eb71), `signoff sim signo
 
 ## First sample after PD off by 0.25 % on the extracted core
 With the drawn core merged, wake at ss_hot read 300.5 ns against 250 (`signoff sim signoff/hopra.toml wake --corner ss_hot`, extracted core, commit da3eb71): the first amplified sample after PD (0.49836 V) stood 1.23 mV above the settled 0.49713 V, and only the next one was within 0.1 %. The schematic core read 200.5 ns with the same bias, and so did the extracted core with the old bias (a one-offset copy of the wake deck at release offset 98.9 ns), so the layout was the cause. The extraction put 0.94 fF from PREB on XN and none on XP: PREB's metal3 trunk ran beside XN's over the core's whole height. PREB rises once, when PRE ends after S2 has opened, so its charge lands on XN in the first sample only. The trunks are now ordered with the clock lines in the middle and a supply and a bias line on each side of the XP/XN pair; PREB no longer reaches XN above 0.1 fF. The same one-offset deck then read 200.5 ns, with the first sample 33 uV from the settled value (extracted core, commit aa87ee5).
+
+
+## Test comparator's threshold spread under mismatch
+The new comp_mm bench read a threshold spread of 7.46 mV sigma over 20 seeds, referred to the differential output, against the 3.8 mV that the 20 mV test margin leaves the comparator (row comp_mismatch; `signoff sim signoff/hopra.toml comp_mm --corner tt` on commit 004d80c's bench with the comparator of 3d8af8b, schematic). The 3u x 0.4u input pair set most of it. In copies of the deck with edited netlists and the same 20 seeds, a pair of four times the area gave 4.7 mV, while longer latch devices alone gave 7.2 mV. The pair is now 16u x 1u and reads 3.51 mV (comp_mm, commit 9a2a7f4). Plates of 12u x 12u took a 16u x 1u pair to 3.07 mV (with the longer latch below), but they add about 0.1 pF to each amplifier output, so they were left out.
+
+The first fix also lengthened the latch (2u x 0.4u PMOS, 2u x 0.5u NMOS) and read 3.61 mV at tt, but comp_th at ss_hot then read 489.6 mV at output CM 0.57 V and a threshold error of 20.1 mV (row comp_threshold, at most 10; `signoff sim signoff/hopra.toml comp_th --corner ss_hot`, commit 6f6c871). The longer latch regenerates too slowly at ss_hot. The comp_mm deck without mismatch at ss_hot read +16.5 mV with that latch and +0.6 mV with the minimum-length latch, which is now back.
+
+A first version of the bench ramped the fine search from 0.5 mV below the last level that the coarse search had read low, and in one seed the first decision of P2 fired on it. The ramp now holds that first decision 10 mV below.
+
+## Stage output offset over its share of the test margin
+margin_mm reads the whole circuit's output offset at 6.14 mV sigma over 20 seeds (mean 0.82 mV), against the 5.5 mV left to the stage (row test_offset; `signoff sim signoff/hopra.toml margin_mm --corner tt`, commit 9a2a7f4, schematic). Every seed fires on the settled full-scale output, whose mean is 496.7 mV (lowest 485.8 mV). The amplifier's offset times 1/beta (1.52 mV from the offset row, about 5.3 mV) is most of it, and the rest was not run apart. With the comparator's 3.51 mV the two add to 7.07 mV, so the 20 mV margin is 2.8 sigma and about 0.23 % of good parts would report THFAIL, against the 0.13 % aimed at. No fix is in this change. The amplifier's offset is the main lever, and larger comparator plates would take back about 0.3 mV of the total.
+
+## S7 gate resistors to shorten the opening transient
+When S7 opens, the low pin dips by about 0.1 V for 0.3 ns before the NMOS dummy forms, and the pins used to stay more than 1 mV from their held values for 1.5 ns (stage, tt: 101.4 mV and 1.53 ns, commit 004d80c's bench on the circuits of 3d8af8b). Attempts on shortened copies of the stage deck (samples 2 to 6, 760 ns, ngspice directly, tt unless named):
+- rppd of 2 um in series with every S7 gate, dummies on the lines: 57-66 mV, but the held change rose to 11.6 mV (row hold, at most 10). With dummies at 0.45 and 0.36 of S7 it was 29.5 and 49.0 mV, and at 0.60 it was 8.4 mV at -0.15 V input.
+- rppd of 2 um on the NMOS gates alone: 62 mV and 5.5 mV held change at tt, but the deck found no operating point at ss_cold.
+Kept: the dummies driven straight from P2H and P2HB, with no resistor anywhere. The dip is as large as before (84-103 mV over the four corners), but the pins are within 1 mV after 0.36-0.51 ns, and hold reads 0.7-4.4 mV (stage at the four corners, commit 6f6c871).
