@@ -48,19 +48,19 @@ XCMP2 voutp voutn xtb.vtest xtb.vcmo xtb.x1.p1 xtb.x1.p1b xtb.x1.p2 xtb.x1.p2b x
 
 .control
 * at the corner's logic rail, then with VDDD at its lowest (1.08 V) under the same VDDA
-tran 0.1n 1001n
-meas tran qa integ vdda#branch from=201n to=1001n
-meas tran qclk integ va_clk#branch from=201n to=1001n
-meas tran qbias integ va_bias#branch from=201n to=1001n
-meas tran qcore integ va_core#branch from=201n to=1001n
-meas tran qsc integ va_sc#branch from=201n to=1001n
-meas tran qcmp integ va_cmp#branch from=201n to=1001n
-let ipd_corner_na = -qa/800n*1e9
-let clkgen_na = -qclk/800n*1e9
-let bias_na = -qbias/800n*1e9
-let core_na = -qcore/800n*1e9
-let scnet_na = -qsc/800n*1e9
-let comp_na = -qcmp/800n*1e9
+tran 0.1n 401n
+meas tran qa integ vdda#branch from=201n to=401n
+meas tran qclk integ va_clk#branch from=201n to=401n
+meas tran qbias integ va_bias#branch from=201n to=401n
+meas tran qcore integ va_core#branch from=201n to=401n
+meas tran qsc integ va_sc#branch from=201n to=401n
+meas tran qcmp integ va_cmp#branch from=201n to=401n
+let ipd_corner_na = -qa/200n*1e9
+let clkgen_na = -qclk/200n*1e9
+let bias_na = -qbias/200n*1e9
+let core_na = -qcore/200n*1e9
+let scnet_na = -qsc/200n*1e9
+let comp_na = -qcmp/200n*1e9
 echo "ipd_clkgen_na = $&clkgen_na"
 echo "ipd_bias_na = $&bias_na"
 echo "ipd_core_na = $&core_na"
@@ -69,9 +69,9 @@ echo "ipd_comp_na = $&comp_na"
 set ipd_corner = "$&ipd_corner_na"
 alterparam vddd = 1.08
 reset
-tran 0.1n 1001n
-meas tran qb integ vdda#branch from=201n to=1001n
-let ipd_low_na = -qb/800n*1e9
+tran 0.1n 401n
+meas tran qb integ vdda#branch from=201n to=401n
+let ipd_low_na = -qb/200n*1e9
 let ipd_corner_na = $ipd_corner
 let ipd_na = ipd_corner_na
 if ipd_low_na gt ipd_corner_na

@@ -18,10 +18,15 @@ XMNR NX VDDA NB VSS sg13_lv_nmos w=2u l=0.13u ng=1           ; always on, copy o
 XMNB NB VCNS VSS VSS sg13_lv_nmos w=3.5u l=2u ng=1          ; triode, puts the mirror drain (FA, FB) at 0.17 V tt, 0.20 V ss_hot
 
 * VCN FILTER
-* About 9 kohm (6 squares of rhigh) against the amplifier's 7 pF of cascode gates.
-* More would isolate VCN better but hold the amplifier's own release charge on VCN
-* for longer.
-XRF VCNS VCN VSS rhigh w=1u l=6u
+* About 2.2 kohm (1.5 squares of rhigh) against the amplifier's 7 pF of cascode gates
+* and XMCN. At 9 kohm the IREF diode no longer held VCN below a few tens of MHz:
+* VCN followed a common-mode disturbance of FA, FB and the mirror drains, and the
+* mirror's measured pole fell by a fifth (loop, fp3_ratio).
+XRF VCNS VCN VSS rhigh w=1u l=1.5u
+* Behind XRF, VCN's own capacitance is mostly gate to FA, FB and the mirror drains,
+* which move together under a common-mode disturbance. This MOS capacitor holds it
+* to VSS, as the sinks' gates did before they moved to VCNS.
+XMCN VSS VCN VSS VSS sg13_lv_nmos w=200u l=2u ng=20           ; about 5 pF, inverted at VCN
 
 * SINKS
 * Each sink is cut twice in PD. The drain cut separates it from its parked line and

@@ -137,3 +137,12 @@ When S7 opens, the low pin dips by about 0.1 V for 0.3 ns before the NMOS dummy 
 - rppd of 2 um in series with every S7 gate, dummies on the lines: 57-66 mV, but the held change rose to 11.6 mV (row hold, at most 10). With dummies at 0.45 and 0.36 of S7 it was 29.5 and 49.0 mV, and at 0.60 it was 8.4 mV at -0.15 V input.
 - rppd of 2 um on the NMOS gates alone: 62 mV and 5.5 mV held change at tt, but the deck found no operating point at ss_cold.
 Kept: the dummies driven straight from P2H and P2HB, with no resistor anywhere. The dip is as large as before (84-103 mV over the four corners), but the pins are within 1 mV after 0.36-0.51 ns, and hold reads 0.7-4.4 mV (stage at the four corners, commit 6f6c871).
+
+## Mirror pole fell behind the VCN filter
+After the bias release was merged, loop read fp3_ratio 3.38 at tt where it had read 4.35 with the old bias on the same extracted core, and at ss_hot and at the crossing ff_lv_hot the mirror's response fell below 0.707 before the first tone above 20 MHz, so no fp3 was printed (`signoff sim signoff/hopra.toml loop --corner tt` and `--corner ss_hot`, extracted core, commit 52ae4a3; pm unchanged at 75.7-76.1 deg). The bench drives the two mirror gates in common mode, and the bias then held VCN only through XRF (9 kohm) in series with the IREF diode. Most of VCN's 7 pF is gate capacitance to FA, FB and the mirror drains, which move together under that drive, so below a few tens of MHz VCN followed them and the mirror's low-frequency gain rose. A copy with XRF at about 160 ohm read 4.18 at tt; one without XMNR read 3.68, so XRF alone set it. Attempt 1, an NMOS capacitor XMCN on VCN (2.5 pF, then 5 pF), read 3.63 and 3.68 at tt and 3.10 at ss_cold: it holds VCN only at high frequency. Attempt 2 kept XMCN at 5 pF and cut XRF to 1.5 squares (about 2.2 kohm): loop read 3.98 at tt and 3.65 at ss_hot (copies in a scratch worktree, extracted core), and bias_wake stayed within 25 ns at every corner. The figures on the final circuit are those of docs/bias_release.md and the CI run named in the README.
+
+## pd took over 30 minutes on the extracted core
+The extraction splits every multi-finger device into one device a finger (307 MOS devices in hopra_core against about 60 in its schematic), and the pd bench simulates the core twice (the macro and a copy on its own supply for each block's share). With the core drawn, `signoff sim signoff/hopra.toml pd --corner ff_hot` had not finished after 30 minutes (commit da3eb71); a 60 ns copy of the same deck took 131 s against 51 s on the schematic core. The bench now averages each supply over two whole PHI periods (201 to 401 ns) instead of eight, which cuts its simulated time by 2.5.
+
+## gain lost its operating point again at slow devices, 1.26 V, -20 C
+On the extracted core the gain bench stopped at its first time point at ss_cold with VDDA 1.26 V again, with rshunt at 1e12 ohm (`make crossings`, commit 52ae4a3). Copies with rshunt at 1e11 ohm, or with reltol at 1e-5, converged there and read 60.08 and 60.10 dB; more iteration steps or a larger gmin did not. The deck keeps reltol at 1e-6 for the residues and sets rshunt to 1e11 ohm, a time constant of 0.15 s on the 1.5 pF input nodes; gain at ss_hot then read 56.52 dB (was 56.51).
