@@ -15,11 +15,11 @@ bias_wake_ns by corner:
 
 | Device | Width factor | tt | ss_hot | ss_cold | ff_hot | Row |
 |---|---|---|---|---|---|---|
-| XMSC1 | 0.8 (91.2 um) | 21.6 | 26.1 | 24.8 | 19.0 | met |
-| XMSC1 | 1.0 (114 um) | 22.1 | 27.0 | 26.2 | 18.9 | met |
-| XMSC1 | 1.2 (136.8 um) | 22.7 | 28.1 | 27.9 | 18.8 | met |
-| XRF | 0.8 (0.8 um) | 22.3 | 27.5 | 26.6 | 18.8 | met |
-| XRF | 1.0 (1 um) | 22.1 | 27.0 | 26.2 | 18.9 | met |
-| XRF | 1.2 (1.2 um) | 21.9 | 26.7 | 26.1 | 18.9 | met |
+| XMSC1 | 0.8 (91.2 um) | 20.6 | 24.3 | 22.2 | 19.3 | met |
+| XMSC1 | 1.0 (114 um) | 20.7 | 24.6 | 22.8 | 19.2 | met |
+| XMSC1 | 1.2 (136.8 um) | 20.9 | 25.0 | 23.5 | 19.1 | met |
+| XRF | 0.8 (0.8 um) | 20.7 | 24.7 | 22.8 | 19.2 | met |
+| XRF | 1.0 (1 um) | 20.7 | 24.6 | 22.8 | 19.2 | met |
+| XRF | 1.2 (1.2 um) | 20.7 | 24.6 | 22.8 | 19.2 | met |
 
-Worst figure: 28.1 ns. Netlist: schematic. Runs: `make bias-release` on commit e999a87.
+Worst figure: 25.0 ns. Netlist: schematic. Runs: `make bias-release` on commit 03b2565-dirty.
