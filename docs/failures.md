@@ -146,3 +146,4 @@ The extraction splits every multi-finger device into one device a finger (307 MO
 
 ## gain lost its operating point again at slow devices, 1.26 V, -20 C
 On the extracted core the gain bench stopped at its first time point at ss_cold with VDDA 1.26 V again, with rshunt at 1e12 ohm (`make crossings`, commit 52ae4a3). Copies with rshunt at 1e11 ohm, or with reltol at 1e-5, converged there and read 60.08 and 60.10 dB; more iteration steps or a larger gmin did not. The deck keeps reltol at 1e-6 for the residues and sets rshunt to 1e11 ohm, a time constant of 0.15 s on the 1.5 pF input nodes; gain at ss_hot then read 56.52 dB (was 56.51).
+That was not enough: the shortened deck still ran for over 28 minutes at ff_hot with the machine loaded (commit 03b2565). The copy of every block went into a designer deck, benches/pd_share.sp (sweeps/design.toml), which prints each block's share; the pd bench keeps the macro alone and averages from 101 to 301 ns.
