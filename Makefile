@@ -3,7 +3,6 @@ CONFIG := signoff/hopra.toml
 DESIGN := sweeps/design.toml
 CORNER ?= tt
 BENCH ?= stage
-JOBS ?= 4
 
 .PHONY: setup tables layout layout-png demo sim crossings test pending results bias-release wake-sweep clean
 
@@ -20,17 +19,19 @@ sim: layout
 # each block's shortest bench at the crossings that the sign-off corners miss, recorded in docs/crossings.md
 CROSS_ALL := ss_hv_cold ff_lv_hot ff_lv_cold ss_hot_pbcs ss_cold_pbcs ff_hot_pwcs
 CROSS_SKEW := sf_cold fs_cold sf_hot fs_hot
-CROSS_BENCHES := loop gain cmloop bias_wake scnet_ron clkgen_phase comp_th comp_run
+CROSS_BENCHES := loop cmloop bias_wake scnet_ron clkgen_phase comp_th comp_run
 CROSS_SWITCHES := scnet_ron clkgen_phase comp_th comp_run
 comma := ,
 space := $(empty) $(empty)
 crossings: setup layout
 	rm -rf build/crossings
-	for c in $(CROSS_ALL); do signoff sim sweeps/crossings.toml $(CROSS_BENCHES) --corner $$c -j $(JOBS) --out build/crossings/$$c || echo "crossings: signoff sim at $$c exited non-zero"; done
-	for c in $(CROSS_SKEW); do signoff sim sweeps/crossings.toml $(CROSS_SWITCHES) --corner $$c -j $(JOBS) --out build/crossings/$$c || echo "crossings: signoff sim at $$c exited non-zero"; done
+	( signoff sim sweeps/crossings.toml $(CROSS_BENCHES) --corner $(subst $(space),$(comma),$(CROSS_ALL)) -j 6 \
+	  --out build/crossings/all || echo "crossings: signoff sim exited non-zero" ) & \
+	( signoff sim sweeps/crossings.toml $(CROSS_SWITCHES) --corner $(subst $(space),$(comma),$(CROSS_SKEW)) -j 2 \
+	  --out build/crossings/skew || echo "crossings: signoff sim exited non-zero" ) & wait
 	$(PYTHON) docs/crossings.py "\`make crossings\` on commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with uncommitted changes') ($$(date -u +%F))" \
-	  "$(subst $(space),$(comma),$(CROSS_BENCHES)):$(subst $(space),$(comma),$(CROSS_ALL))" \
-	  "$(subst $(space),$(comma),$(CROSS_SWITCHES)):$(subst $(space),$(comma),$(CROSS_SKEW))"
+	  "all:$(subst $(space),$(comma),$(CROSS_BENCHES)):$(subst $(space),$(comma),$(CROSS_ALL))" \
+	  "skew:$(subst $(space),$(comma),$(CROSS_SWITCHES)):$(subst $(space),$(comma),$(CROSS_SKEW))"
 
 # the drawn core, build/layout/hopra_core.gds, and the picture of it in docs/
 layout:

@@ -28,13 +28,14 @@ XTB inp inn phi1 phi2 pd ten tclk pdseq swap voutp voutn cmp p1s vdda vddd hopra
 
 .control
 * RELEASE OFFSETS
-* Just after the PHI1 rise, PHI1 fall, PHI2 rise and PHI2 fall, and the worst point of
-* the full sweep (benches/wake_sweep.sp, make wake-sweep), where PRE misses the next
-* PHI1 and runs to the end of the one after. Wake falls linearly with the offset
-* between those cliffs, so the mid-phase points of the sweep cannot be the worst.
+* The two sides of the cliff that the full sweep found at every corner (benches/
+* wake_sweep.sp, make wake-sweep, docs/wake_sweep.md): just before PHI1 rises, PRE
+* captures that PHI1; 1 ns earlier it misses it and runs to the end of the next. Wake
+* falls linearly with the offset everywhere else, and the sweep read it at least
+* 50 ns lower after the other three PHI edges.
 * Each tran opens a new plot, so what outlives a run is kept in variables.
-set offsets = ( 1.5e-9 50e-9 51.5e-9 98.9e-9 99.9e-9 )
-set noffset = 5
+set offsets = ( 98.9e-9 99.9e-9 )
+set noffset = 2
 set worst = 0
 set worst_offset = 0
 let nsample = 6

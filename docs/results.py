@@ -2,7 +2,7 @@
 """Write the README's results table from signoff's values.csv files.
 
 Generator of the table between the RESULTS markers in README.md. It reads the
-rows of signoff/hopra.toml (and the locked limits it includes) and every
+rows of signoff/hopra.toml and signoff/hopra_core.toml (and the locked limits they include) and every
 values.csv given (each written by `signoff sim` or `signoff run`), takes each
 row's worst figure over the corners found, and says met or missed against the
 row's limit. Rows with no figure say so. The table names the runs and the
@@ -50,7 +50,8 @@ def main() -> int:
              "'none' means no bench of that row has run.", "",
              "| Row | Limit | Worst | Where | Corners run | Netlist | Status |",
              "|---|---|---|---|---|---|---|"]
-    for row in rows_of(Path("signoff/hopra.toml")):
+    rows = rows_of(Path("signoff/hopra.toml")) + rows_of(Path("signoff/hopra_core.toml"))
+    for row in rows:
         name = row["name"]
         unit = row.get("unit", "")
         lo, hi = row.get("min"), row.get("max")
