@@ -28,9 +28,22 @@ def rows_of(config: Path) -> list[dict]:
     return rows
 
 
+def netlist_of(values: Path, label: str) -> str:
+    """signoff calls a run 'schematic' while any cell in it is; name the drawn cells that
+    its netlists folder holds extracted (NAME.spice beside NAME.schematic.spice files)."""
+    if label == "layout":
+        return "extracted"
+    folder = values.parent.parent / "netlists"
+    drawn = sorted(p.stem for p in folder.glob("*.spice")
+                   if not p.name.endswith(".schematic.spice")) if folder.is_dir() else []
+    if label == "schematic" and drawn:
+        return f"{', '.join(drawn)} extracted, other blocks schematic"
+    return label
+
+
 def corner_of(where: str) -> str:
-    """'tt', 'tt, sigma of 40 samples' or 'tt_sample_3' -> 'tt'."""
-    return where.split(",")[0].split("_sample")[0].strip()
+    """'tt', 'tt, sigma of 40 samples', 'tt_sample_3' or 'ss_cold vdd=1.26' -> the corner."""
+    return where.split(",")[0].split("_sample")[0].split()[0].strip()
 
 
 def main() -> int:
@@ -44,7 +57,7 @@ def main() -> int:
                 except ValueError:
                     continue
                 figures.setdefault(rec["row"], []).append(
-                    (rec["where"], value, rec["unit"], rec["netlist"]))
+                    (rec["where"], value, rec["unit"], netlist_of(f, rec["netlist"])))
     lines = [START, "",
              f"Figures from {label}. Each is the worst over the corners it was run at; "
              "'none' means no bench of that row has run.", "",

@@ -1,23 +1,23 @@
 # Design review
 
-The plan was reviewed before any circuit existed. Each finding below has the test or run that shows it, and its state in the current schematic. "Shown" means a run of the named bench printed the behaviour; "measured, missed" means the bench ran and the figure is outside its target; "later part" means the block it needs is not built yet and the item stands in signoff/pending. Every figure in a state is from a schematic simulation; where a state names no other run, it is from the CI run of commit bcd76b1 (`.ci/run`, `signoff run signoff/hopra.toml` whole). Figures said to be from before a fix name their bench and corner and were read in earlier `signoff sim` runs.
+The plan was reviewed before any circuit existed. Each finding below has the test or run that shows it, and its state in the current schematic. "Shown" means a run of the named bench printed the behaviour; "measured, missed" means the bench ran and the figure is outside its target; "later part" means the block it needs is not built yet and the item stands in signoff/pending. A state marked CI is from the CI run of commit 86cb04d (`.ci/run` on a clean clone, `signoff run` on signoff/hopra.toml and signoff/hopra_core.toml, whole), with the drawn core extracted and the other blocks as schematics. In the first two tables, a state that names no other run and is not marked CI is from the CI run of commit bcd76b1, every block a schematic. Figures said to be from before a fix name their bench and corner and were read in earlier `signoff sim` runs.
 
 ## First review (findings R1 to R13)
 
 | Tag | Failing case | Fix | Test or run | State |
 |---|---|---|---|---|
 | R1 | CMFB preset from a PMOS line that is off in PD; the output CM needs 0.6-1.7 us to recover | VCMCTL belongs to the CMFB; PRE holds the sampling configuration until the end of the first complete PHI1; presets from live lines | wake bench (phases after each PHI edge, worst refined to 1 ns), stage bench PD cycle, function_cm row | shown: wake 199.5 ns tt, 200.5 ss_hot, 200.5 ss_cold, 199.5 ff_hot (ff_hot read 299.6 ns on the wake bench before the CMFB's preset switches were resized); function_cm worst 10.5 mV (ss_cold), met at all four corners |
-| R2 | Parked PMOS lines fight live NMOS sinks in PD (30-500 uA) | Each PMOS branch cut at its NMOS sink first, then parked at VDDA | pd bench, share of each block; bias_wake bench (own row bias_wake, the architecture's 45 ns budget) | shown: pd at ff_hot, bias share 3.9 nA of 149.9 nA; the parked lines back within 5 mV in 14.9 ns tt, 16.7 ss_hot, 19.1 ss_cold, 12.6 ff_hot (bias_wake, with the amplifier's real gate loads since commit b3647e3; the earlier bench loaded the lines with a fraction of them, docs/failures.md) |
+| R2 | Parked PMOS lines fight live NMOS sinks in PD (30-500 uA) | Each PMOS branch cut at its NMOS sink first, then parked at VDDA | pd bench, share of each block; bias_wake bench (own row bias_wake, the architecture's 45 ns budget) | shown: pd at ff_hot 147.7 nA (CI; each block's share is printed by the designer deck pd_share); bias lines back within 5 mV in 20.7, 24.6, 22.8, 19.2 ns at tt, ss_hot, ss_cold, ff_hot (CI), with no charge balance since XMQ was removed: met at 0.8 to 1.2 times the width of XMSC1 and XRF at every corner, worst 25.0 ns (docs/bias_release.md, schematic) |
 | R3 | Clocks running in PD toggle the first VDDA stage | Every clock input blocked by PDI at its first VDDA gate, TCLK also by TEST_EN | pd bench with PHI1, PHI2 and TCLK running | shown: pd at ff_hot with PHI1, PHI2 and TCLK running, 149.9 nA (limit 200); clkgen share 93.2 nA, over the architecture's 25 nA budget |
 | R4 | Wide long-L devices off only by VGS = 0 leak 0.2-2 uA | Minimum-L headers; two off devices in series or one narrow minimum-L device in every path | tables/leakage.csv, pd bench per block | shown: tables/leakage.csv; pd shares at ff_hot: clkgen 93.2, core 36.3, comp 9.9, scnet 6.5, bias 3.9 nA |
 | R5 | Single-ended threshold leaves 12.5 mV against offset and CM error | Differential threshold, CM-free; precheck in the sequencer | comp_th bench (threshold and CM spread); testmode bench and precheck in a later part | shown: comp_th threshold error 1.4 mV tt, 0.6 ss_hot, 1.4 ss_cold, 0.9 ff_hot, CM spread at most 1 mV (own row comp_threshold, at most 10 mV); testmode and precheck in a later part |
 | R6 | Asynchronous PD release spreads the count over a PHI period | Sequencer releases PD a fixed number of cycles after a synchronised P1S edge | testmode bench swept over the TCLK-PHI offset, in a later part | later part (sequencer) |
-| R7 | Mirror pole against offset | Mirrors near L = 0.2 um, gate node <= 0.1 pF | loop bench fp3_ratio, offset bench | shown: fp3_ratio 4.02-4.69 at the four corners (at least 3); offset sigma 1.52 mV over 40 samples at tt (at most 4) |
+| R7 | Mirror pole against offset | Mirrors near L = 0.2 um, gate node <= 0.1 pF | loop bench fp3_ratio, offset bench | shown: fp3_ratio 3.98, 3.65, 3.34, 4.29 at tt, ss_hot, ss_cold, ff_hot on the extracted core (CI; G3 wiring 44 fF), after the bias's VCN filter had pulled it down (docs/failures.md); offset sigma 1.45 mV over 40 samples at tt (CI, at most 4) |
 | R8 | Minimum-L transmission gates at mid-rail reach 10 kohm at ss_cold | Long-channel NMOS beside the PMOS, resistances sized at ss_cold | scnet_ron bench at ss_cold; loop bench through the real switches | shown: scnet_ron at the four corners, worst S1 + SWAP 1243, S2 899, S4 1243, S5 622, S7 86 ohm, all in budget; loop through the real switches, pm 76.2-77.1 deg |
 | R9 | Shorting the pins in PHI1 halves the settling step | S6 shorts OP/ON only; S7 joins the pins on P2H | settle bench prints the step at the pins | shown: settle prints the step at the pins, 0.985-0.996 V at the four corners; settle 23.0-28.6 ns |
 | R10 | Unequal slew dips the output CM below the stack's floor | M9/M10 at L <= 0.5 um, Cc sized against their gates, dip and recovery budgeted | settle bench prints the CM dip and its recovery; cm_pm row | shown: settle prints a CM dip of 136-145 mV recovering in 12.3-14.1 ns; cm_pm 77.8-81.0 deg |
 | R11 | No DC path in PHI2, so .op/.ac is meaningless | Static residues with the clock stopped in PHI2; AC about a transient operating point held by bench-side teraohm paths | gain, loop and cmloop benches print their operating points | shown: gain, loop and cmloop print cm_out and vcmctl of the transient operating point they use |
-| R12 | The wake bench dominates CI time | Phases at the cliffs plus a few mid-phase points; faults on short benches | CI wall time in the README | measured: `.ci/run` on a clean clone of commit bcd76b1 took 1631 s for `make test` (1629 s on b1d8771, 1739 s on 49e149c) (spec 1610 s with signoff's simulations running side by side on 8 cores, faults 17 s), inside the 30 minutes CI aims at; the wake bench's own share was not timed apart |
+| R12 | The wake bench dominates CI time | Phases at the cliffs plus a few mid-phase points; faults on short benches | CI wall time in the README | measured, missed on the extracted core: `.ci/run` on a clean clone of commit 86cb04d took 2506 s for `make test`, over the 30 minutes CI aims at; commit f1065b8 cut the wake bench to the two offsets its full sweep found worst (`make wake-sweep`, docs/wake_sweep.md) and the offset bench's held phase, untimed in a whole run (README) |
 | R13 | Pins keep the precheck's sample through PD | S7 closed and OP/ON at VCMO while PRE is high | stage bench PD cycle (pins at VCMO in PD); testmode bench in a later part | shown for the differential: the stage plot (docs/stage_tt.png) holds 0 V differential through the PD cycle; the pins' CM in PD is not printed; testmode in a later part |
 
 ## Second review (cases 1 to 6, read from the plan and the specification)
@@ -35,7 +35,7 @@ The second review was written by reading the plan and the specification; nothing
 
 ## Corners, mismatch and the drawn core
 
-This round closed the corners where the first cut rested on a tuned balance or on untested crossings, added mismatch rows where the test mode's margin is shared, and drew the core. Figures marked CI come from the CI run named in the README; the others name their own run.
+This round closed the corners where the first cut rested on a tuned balance or on untested crossings, added mismatch rows where the test mode's margin is shared, and drew the core. Figures marked CI come from the CI run of commit 86cb04d; the others name their own run.
 
 | Case | What was open | What was done | Test or run | State |
 |---|---|---|---|---|
@@ -44,8 +44,8 @@ This round closed the corners where the first cut rested on a tuned balance or o
 | Comparator under mismatch (T2) | The settled full-scale output clears the 0.475 V threshold by about 20 mV, shared by the stage's output offset and the comparator's own | Comparator pair 16u x 1u (was 3u x 0.4u). Rows comp_mismatch (sigma of the threshold, 20 seeds, at most 3.8 mV), test_offset (sigma of the stage's output offset, 20 seeds, at most 5.5 mV) and test_fires (every seed fires on the settled full-scale output), their limits derived beside them in signoff/hopra.toml from a 3-sigma share of the 20 mV margin | comp_mm and margin_mm benches | comp_mismatch met: 3.51 mV sigma (20 seeds); test_fires met: 20 of 20 seeds fire, settled full-scale output 490.0 to 509.1 mV; test_offset missed: 5.65 mV sigma against 5.5 (on signoff/pending; 6.14 mV on the schematic core, commit 9a2a7f4), so the combined sigma is 6.65 mV against the 6.67 mV budget (CI, extracted core). On the extracted core the mean full-scale output is 500.3 mV, so the margin it leaves is about 25 mV rather than the 20 mV the limits were derived from; the limits stay as derived |
 | Pins' opening transient | The held pins jump by about 0.1 V for about 1.5 ns as S7 opens, and no row read it | The stage bench prints open_exc_mv (largest excursion of either pin from its held value after P2H falls) and open_valid_ns (time after which both stay within 1 mV). The S7 dummies are driven from P2H/P2HB directly, without their gate resistors | stage bench | printed, duration reduced, excursion not: open_exc_mv 104.0, 96.2, 94.1, 86.4 mV and open_valid_ns 0.37, 0.52, 0.50, 0.47 ns at tt, ss_hot, ss_cold, ff_hot (CI, extracted core); before, 101.4 mV and 1.53 ns at tt (schematic, the circuits of commit 3d8af8b). Gate resistors on S7 cut the excursion to 57-66 mV but missed hold or lost the operating point at ss_cold (docs/failures.md) |
 | Core layout | The core existed only as a schematic | layout/core.py (gdstk, the kit's PCells one device a KLayout run) draws hopra_core as one cell: the input halves in a 4 x 4 common-centroid array of 36u units with dummies, each 1:3 mirror drawn D AAA BB AAA D, M5/M6 cross-coupled, mirrored trunks for every pair, guard rings and substrate ties, every port labelled on metal3 | `make layout`, docs/core_layout.png | drawn: 12752 um2 (CI) |
-| Sign-off of the drawn core | No DRC, LVS or extracted simulation | signoff/hopra_core.toml (kind analog) with the locked hopra_core.limits.toml and the core_loop bench (row pm_core); in signoff/hopra.toml the core takes its layout key, so every row there simulates the extracted core | `signoff run signoff/hopra_core.toml`, CI | CORE_FIGS |
+| Sign-off of the drawn core | No DRC, LVS or extracted simulation | signoff/hopra_core.toml (kind analog) with the locked hopra_core.limits.toml and the core_loop bench (row pm_core); in signoff/hopra.toml the core takes its layout key, so every row there simulates the extracted core | `signoff run signoff/hopra_core.toml`, CI | SIGNOFF PASS: DRC clean, LVS matched, pm_core 67.1, 67.2, 65.1, 66.6 deg at tt, ss_hot, ss_cold, ff_hot; in signoff/hopra.toml, with the extracted core, settle 22.96-28.30 ns and pm 75.7-76.6 deg at the four corners (CI) |
 | LU.b and wide-line spacing | The specification asks for two of the kit's rules to be measured by an own script as well | No own script: both are rules of the kit's KLayout deck, which signoff runs on the drawn core. In `signoff run signoff/hopra_core.toml --only drc,lvs` on commit aa87ee5 they ran at lines of signoff's DRC logs of hopra_core: drc/front.log line 414 ("Executing rule LU.b") and drc/back.log lines 354 (M1.e), 361, 367, 373, 379 (M2.e to M5.e) and 428 (TM2.bR) | signoff's DRC log | ran, no violation |
-| Planted layout fault | No fault in the layout | tests/faults/core_mirror_finger_swapped.patch straps the A finger beside the diode pair to D3B/D4B in layout/core.py; the fault rebuilds the layout and must fail LVS | faults check of signoff/hopra_core.toml | FAULT_FIGS |
+| Planted layout fault | No fault in the layout | tests/faults/core_mirror_finger_swapped.patch straps the A finger beside the diode pair to D3B/D4B in layout/core.py; the fault rebuilds the layout and must fail LVS | faults check of signoff/hopra_core.toml | caught: the faults check of signoff/hopra_core.toml passed it, 1 of 1 (CI) |
 | Results | The README did not say which figures came from which netlist | The README's table gives each row's netlist (schematic or extracted) and names its run | docs/results.py | done (CI) |
 | Designer decks | amp_pmcheck, amp_cl, scnet_load, clkgen_ls, clkgen_pd, clkgen_phase and comp_pd were reached by no configuration | sweeps/design.toml lists them beside every bench of signoff/hopra.toml, and `make sim BENCH=NAME` reaches each | `make sim` | done; not rerun on the extracted core but clkgen_phase (crossings) |
