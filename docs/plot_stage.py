@@ -43,7 +43,7 @@ def main() -> int:
     ax.axvspan(0.862, 1.005, color="C1", alpha=0.12)
     ax.set_xlabel("time (us)")
     ax.set_ylabel("differential (V)")
-    ax.set_title("HOPRA stage at tt, schematic (benches/stage.sp)", fontsize=9)
+    ax.set_title("HOPRA stage at tt, core extracted (benches/stage.sp)", fontsize=9)
     ax.legend(fontsize=7, loc="lower right")
     ax.grid(alpha=0.3)
     fig.tight_layout()

@@ -17,7 +17,7 @@ Every whole-circuit figure below simulates the drawn core's extracted netlist (c
 
 ![The drawn core, hopra_core (layout/core.py, `make layout-png`): tail at the bottom, then the input array, mirrors, cascodes, output stack, CMFB switches and capacitors](docs/core_layout.png)
 
-![The stage at tt: twice the differential input and the differential output over seven levels and a PD cycle (schematic core, benches/stage.sp at tt on commit 6f6c871, drawn by docs/plot_stage.py)](docs/stage_tt.png)
+![The stage at tt: twice the differential input and the differential output over seven levels and a PD cycle (core extracted, benches/stage.sp at tt in the CI run of commit 86cb04d, drawn by docs/plot_stage.py)](docs/stage_tt.png)
 
 The block benches (comp_th, comp_run, comp_mm, scnet_ron, bias_wake) simulate their own block's schematic alone; the Netlist column gives the configuration's netlists, of which they use one.
 
