@@ -1,7 +1,7 @@
 HOPRA common-mode loop gain in a held amplification phase, by injection
 .include $ROOT/circuits/core.spice
 .include $ROOT/circuits/hopra.spice
-.options num_threads=1 method=gear reltol=1e-5 vntol=1e-8 rshunt=1e12
+.options num_threads=1 method=gear reltol=1e-5 vntol=1e-8 rshunt=1e11
 
 VDDA vdda 0 {vdd}
 VDDD vddd 0 {vddd}
