@@ -149,4 +149,4 @@ On the extracted core the gain bench stopped at its first time point at ss_cold 
 That was not enough: the shortened deck still ran for over 28 minutes at ff_hot with the machine loaded (commit 03b2565). The copy of every block went into a designer deck, benches/pd_share.sp (sweeps/design.toml), which prints each block's share; the pd bench keeps the macro alone and averages from 101 to 301 ns.
 
 ## loop and cmloop found no operating point at ss, -20 C, with the fast passives
-In `make crossings` (commit b209530's circuits) loop and cmloop stopped at their first time point at ss_cold_pbcs, slow devices at 1.14 V and -20 C against the bcs resistors and capacitors ("Transient op failed, timestep too small"). Both decks now set rshunt to 1e11 ohm, as gain does. Copies with that change read, at ss_cold_pbcs, pm 76.76 deg, fp3_ratio 3.40 and cm_pm 77.73 deg, and at tt, ss_hot, ss_cold and ff_hot pm 76.09, 75.69, 76.55, 76.25 deg, fp3_ratio 3.98, 3.65, 3.36, 4.29 and cm_pm 78.30, 77.93, 76.60, 80.00 deg, within 0.03 of the CI run of 86cb04d (`signoff sim` on a configuration that includes sweeps/crossings.toml, extracted core). No row of signoff/hopra.toml can hold a passives-only corner, so the case stands in signoff/pending.
+In `make crossings` (the circuits and benches of commit f1065b8) loop and cmloop stopped at their first time point at ss_cold_pbcs, slow devices at 1.14 V and -20 C against the bcs resistors and capacitors ("Transient op failed, timestep too small"). Both decks now set rshunt to 1e11 ohm, as gain does. Copies with that change read, at ss_cold_pbcs, pm 76.76 deg, fp3_ratio 3.40 and cm_pm 77.73 deg, and at tt, ss_hot, ss_cold and ff_hot pm 76.09, 75.69, 76.55, 76.25 deg, fp3_ratio 3.98, 3.65, 3.36, 4.29 and cm_pm 78.30, 77.93, 76.60, 80.00 deg, within 0.03 of the CI run of 86cb04d (`signoff sim` on a configuration that includes sweeps/crossings.toml, extracted core). No row of signoff/hopra.toml can hold a passives-only corner, so the case stands in signoff/pending.
