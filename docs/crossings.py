@@ -73,7 +73,14 @@ def main() -> int:
             about = row.get("about", row["name"])
             verdict = verdicts.get(about)
             status, limit = (verdict[7], verdict[1]) if verdict else ("no verdict in table.md", "")
-            figures = "; ".join(f"{where} {value}" for where, value in sorted(values.get(row["name"], {}).items()))
+            found = values.get(row["name"]) or {}
+            if not found:
+                name = row["figure"].split(".")[1]
+                for corner in corners:
+                    for line in printed(spec / bench / corner / "run.log"):
+                        if line.startswith(f"{name} = "):
+                            found[corner] = line.split(" = ")[1] + f" {row.get('unit', '')}"
+            figures = "; ".join(f"{where} {value}" for where, value in sorted(found.items()))
             out.append(f"| {bench} | {about} | {limit} | {status} | {figures or 'none'} |")
         out.append("")
         for bench in benches:
