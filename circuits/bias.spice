@@ -40,9 +40,9 @@ XMHT HT PDI VDDA VDDA sg13_lv_pmos w=2u l=0.13u ng=1         ; header copy, 26 u
 XM0R VBPT VBPT HT VDDA sg13_lv_pmos w=8.9u l=0.5u ng=1       ; M0 copy at 1.8 uA/um, gm/ID 12 (table, L = 0.5 um)
 XMKT1 VBPT PDIB KT VSS sg13_lv_nmos w=1u l=0.13u ng=1         ; drain cut, two in series against leakage
 XMKT2 KT PDIB ST VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XMDT ST PDI VCNS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMDT ST PDI VCNS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1          ; drain hold in PD; no current once settled, so minimum width
 XMST1 ST VCNS SXT VSS sg13_lv_nmos w=28.5u l=1u ng=6         ; 1.5 x IREF pair
-XMGT SXT PDIB TT VSS sg13_lv_nmos w=3u l=0.13u ng=1           ; middle cut
+XMGT SXT PDIB TT VSS sg13_lv_nmos w=3u l=0.13u ng=1            ; middle cut, 15 uA at 5 uA/um as XMNR
 XMST2 TT VCNS VSS VSS sg13_lv_nmos w=5.25u l=2u ng=1
 XMPT VBPT PKB VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1        ; park
 
@@ -57,9 +57,9 @@ XM9C ZC VCP HC VDDA sg13_lv_pmos w=16u l=0.5u ng=2           ; 4 x the 15 uA siz
 XM7C VCP VCP ZC VDDA sg13_lv_pmos w=160u l=0.5u ng=16        ; M7 copy at 0.40 uA/um, gm/ID 19 (tables/gmid_pmos_tt.csv, L = 0.5 um)
 XMKC1 VCP PDIB KC VSS sg13_lv_nmos w=2u l=0.13u ng=1         ; 2 um for 60 uA
 XMKC2 KC PDIB SC VSS sg13_lv_nmos w=2u l=0.13u ng=1
-XMDC SC PDI VCNS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMDC SC PDI VCNS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1          ; drain hold in PD
 XMSC1 SC VCNS SXC VSS sg13_lv_nmos w=114u l=1u ng=24          ; 6 x IREF pair
-XMGC SXC PDIB TC VSS sg13_lv_nmos w=12u l=0.13u ng=2
+XMGC SXC PDIB TC VSS sg13_lv_nmos w=12u l=0.13u ng=2           ; middle cut, 60 uA at 5 uA/um as XMNR
 XMSC2 TC VCNS VSS VSS sg13_lv_nmos w=21u l=2u ng=4
 XMPC VCP PKB VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1
 
@@ -71,9 +71,9 @@ XM9R ZR VBPREF HR VDDA sg13_lv_pmos w=26.9u l=0.2u ng=4      ; M9 copy at 0.84 u
 XM7R VBPREF VCP ZR VDDA sg13_lv_pmos w=46.5u l=0.5u ng=5     ; M7 copy at 0.48 uA/um
 XMKR1 VBPREF PDIB KR VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XMKR2 KR PDIB SR VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XMDR SR PDI VCNS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMDR SR PDI VCNS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1          ; drain hold in PD
 XMSR1 SR VCNS SXR VSS sg13_lv_nmos w=38u l=1u ng=8            ; 2 x IREF pair
-XMGR SXR PDIB TR VSS sg13_lv_nmos w=4u l=0.13u ng=1
+XMGR SXR PDIB TR VSS sg13_lv_nmos w=4u l=0.13u ng=1            ; middle cut, 20 uA at 5 uA/um as XMNR
 XMSR2 TR VCNS VSS VSS sg13_lv_nmos w=7u l=2u ng=1
 XMPR VBPREF PKB VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1
 

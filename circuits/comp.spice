@@ -91,7 +91,7 @@ XMKNC MK2 P2D VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
 * length: at 2u x 0.4-0.5u it regenerated too slowly at ss_hot, and the threshold
 * there rose by 16 mV.
 XMT S CKN VDDA VDDA sg13_lv_pmos w=2u l=0.3u ng=1             ; L = 0.3 um: 0.4 nA/um off at ff_hot (leakage table)
-XMIP XA INP S VDDA sg13_lv_pmos w=16u l=1u ng=8
+XMIP XA INP S VDDA sg13_lv_pmos w=16u l=1u ng=8              ; pair offset 0.55 mV from the kit's PMOS A_VT (2.2 mV um) over 16 um2
 XMIN XB INN S VDDA sg13_lv_pmos w=16u l=1u ng=8
 XM3 OA OB XA VDDA sg13_lv_pmos w=1u l=0.13u ng=1
 XM4 OB OA XB VDDA sg13_lv_pmos w=1u l=0.13u ng=1
