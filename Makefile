@@ -3,8 +3,9 @@ CONFIG := signoff/hopra.toml
 DESIGN := sweeps/design.toml
 CORNER ?= tt
 BENCH ?= stage
+LEAVES := core
 
-.PHONY: setup tables layout layout-png demo sim crossings test pending results bias-release wake-sweep gain-temp datasheet testmode-sweep seq-test model-test testmode-test clean
+.PHONY: setup tables layout $(addprefix layout-,$(LEAVES)) layout-png demo sim crossings test pending results bias-release wake-sweep gain-temp datasheet testmode-sweep seq-test model-test testmode-test clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -33,13 +34,18 @@ crossings: setup layout
 	  "all:$(subst $(space),$(comma),$(CROSS_BENCHES)):$(subst $(space),$(comma),$(CROSS_ALL))" \
 	  "skew:$(subst $(space),$(comma),$(CROSS_SWITCHES)):$(subst $(space),$(comma),$(CROSS_SKEW))"
 
-# the drawn core, build/layout/hopra_core.gds, and the picture of it in docs/
-layout:
-	$(PYTHON) layout/core.py
+# the drawn leaves, build/layout/hopra_LEAF.gds, each script in a scratch folder of its own,
+# so `make -j layout` builds them side by side; pictures of them in docs/
+layout: $(addprefix layout-,$(LEAVES))
+
+$(addprefix layout-,$(LEAVES)): layout-%:
+	$(PYTHON) layout/$*.py
 
 layout-png: layout
-	klayout -zz -rd gds=build/layout/hopra_core.gds -rd png=docs/core_layout.png \
-	  -rd lyp=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp -r layout/snapshot.py
+	for leaf in $(LEAVES); do \
+	  klayout -zz -rd gds=build/layout/hopra_$$leaf.gds -rd png=docs/$${leaf}_layout.png \
+	    -rd lyp=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp -r layout/snapshot.py || exit 1; \
+	done
 
 # the stage at tt, and a plot of its output
 demo: setup layout

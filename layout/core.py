@@ -1,25 +1,6 @@
-import json
-import os
-import subprocess
-from pathlib import Path
+from common import (M2, M3, M4, M5, TM1, TV1, VIA2, VIA3, VIA4, MARGIN, PITCH, Canvas, Row, Shape,
+                    alternate, nmos, pmos)
 
-import gdstk
-
-ROOT = Path(__file__).resolve().parent.parent
-BUILD = ROOT / "build" / "layout"
-GRID = 0.005
-
-ACTIV, POLY, CONT, M1, PSD, NWELL = (1, 0), (5, 0), (6, 0), (8, 0), (14, 0), (31, 0)
-VIA1, M2, VIA2, M3, VIA3, M4, VIA4, M5 = (19, 0), (10, 0), (29, 0), (30, 0), (49, 0), (50, 0), (66, 0), (67, 0)
-TV1, TM1 = (125, 0), (126, 0)
-METALS = {1: M1, 2: M2, 3: M3, 4: M4, 5: M5}
-VIAS = {1: VIA1, 2: VIA2, 3: VIA3, 4: VIA4}
-PIN3 = (30, 2)
-
-PITCH = 0.6          # track and trunk pitch
-GAP = 0.8            # activ to activ inside a row
-MARGIN = 0.9         # row content to guard band
-PTAP, NTAP = 0.6, 1.0  # band widths; an n tap is kept 1 um wide
 SUPPLIES = {"VSS", "VDDA", "TAIL"}
 
 
@@ -28,191 +9,7 @@ def half_width(net):
     return 0.15 if net in SUPPLIES else 0.1
 
 
-top = gdstk.Cell("hopra_core")
-
-
-def snap(value):
-    return round(round(value / GRID) * GRID, 4)
-
-
-def rect(layer, x0, y0, x1, y1):
-    x0, x1 = sorted((snap(x0), snap(x1)))
-    y0, y1 = sorted((snap(y0), snap(y1)))
-    top.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
-
-
-def square(layer, x, y, size):
-    rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-
-def stack(x, y, low, high, pad=0.4):
-    """Vias from metal low to metal high at one point, with pads on the metals between."""
-    for level in range(low, high):
-        square(VIAS[level], x, y, 0.19)
-        if level > low:
-            square(METALS[level], x, y, pad)
-
-
-# DEVICES
-class Device:
-    def __init__(self, name, pcell, w, l, ng, stripes, gate):
-        self.name, self.pcell, self.gate = name, pcell, gate
-        self.w, self.l, self.ng = w, l, ng
-        self.stripes = stripes
-        self.key = f"{pcell}_{w}_{l}_{ng}".replace(".", "p")
-        assert len(self.stripes) == ng + 1, name
-
-
-def nmos(name, w, l, ng, stripes, gate):
-    return Device(name, "nmos", w, l, ng, stripes, gate)
-
-
-def pmos(name, w, l, ng, stripes, gate):
-    return Device(name, "pmos", w, l, ng, stripes, gate)
-
-
-def alternate(source, drain, ng):
-    return [source if k % 2 == 0 else drain for k in range(ng + 1)]
-
-
-def draw_pcells(keys):
-    """Each distinct device once, through the kit's PCells, into build/layout/pcells."""
-    folder = BUILD / "pcells"
-    folder.mkdir(parents=True, exist_ok=True)
-    entries = []
-    for key, (pcell, params) in keys.items():
-        entries.append({"key": key, "pcell": pcell, "params": params, "gds": str(folder / f"{key}.gds")})
-    spec = folder / "devices.json"
-    spec.write_text(json.dumps(entries, indent=1))
-    env = dict(os.environ, KLAYOUT_PATH=os.environ.get("KLAYOUT_PATH", f"{os.environ['PDK_ROOT']}/ihp-sg13g2/libs.tech/klayout"))
-    subprocess.run(["klayout", "-zz", "-rd", f"devices={spec}", "-r", str(ROOT / "layout" / "pcells.py")], check=True, env=env)
-    cells = {}
-    for entry in entries:
-        source = gdstk.read_gds(entry["gds"])
-        cell = next(c for c in source.cells if c.name == entry["key"])
-        for label in list(cell.labels):
-            cell.remove(label)
-        cells[entry["key"]] = cell
-    return cells
-
-
-class Shape:
-    """What core.py needs of a drawn device: S/D stripe centres, gate fingers, activ box."""
-    def __init__(self, cell):
-        def boxes(layer):
-            found = set()
-            for polygon in cell.polygons:
-                if (polygon.layer, polygon.datatype) == layer:
-                    (x0, y0), (x1, y1) = polygon.bounding_box()
-                    found.add((snap(x0), snap(y0), snap(x1), snap(y1)))
-            return sorted(found)
-        active = max(boxes(ACTIV), key=lambda b: (b[2] - b[0]) * (b[3] - b[1]))
-        self.width, self.height = active[2] - active[0], active[3] - active[1]
-        self.fingers = sorted({(b[0], b[2]) for b in boxes(POLY)})
-        self.stripes = sorted({snap((b[0] + b[2]) / 2) for b in boxes(M1) if b[3] - b[1] >= min(self.height, 0.3) - 0.01})
-
-
-# ROWS
-class Row:
-    """Devices side by side on one baseline. tracks: {net: y} for S/D nets (metal2, over or
-    below the activ), gates: {net: index} for the gate tracks above the tallest device."""
-    def __init__(self, name, devices, tracks, gates, gap=GAP):
-        self.name, self.devices, self.tracks, self.gates, self.gap = name, devices, tracks, gates, gap
-
-    def size(self, shapes):
-        self.shapes = [shapes[d.key] for d in self.devices]
-        self.width = sum(s.width for s in self.shapes) + self.gap * (len(self.devices) - 1)
-        self.tall = max(s.height for s in self.shapes)
-        self.gate_y = {net: self.tall + 0.9 + index * PITCH for net, index in self.gates.items()}
-        self.bottom = min([-0.3] + [y - 0.3 for y in self.tracks.values()])
-        self.top = max(self.gate_y.values()) + 0.3
-
-    def draw(self, cells, y0, vias):
-        """Places the row with its baseline at y0, centred on x = 0; adds (net, y) -> [x] to vias."""
-        x = -self.width / 2
-        for device, shape in zip(self.devices, self.shapes):
-            top.add(gdstk.Reference(cells[device.key], (snap(x), snap(y0))))
-            height = shape.height
-            for sx, net in zip(shape.stripes, device.stripes):
-                sx = x + sx
-                ty = self.tracks[net]
-                if 0.3 <= ty <= height - 0.3:
-                    rect(M1, sx - 0.105, y0 + ty - 0.145, sx + 0.105, y0 + ty + 0.145)
-                else:
-                    assert ty <= -0.6, (self.name, device.name, net)
-                    rect(M1, sx - 0.08, y0 + ty - 0.145, sx + 0.08, y0 + 0.2)
-                    rect(M1, sx - 0.105, y0 + ty - 0.145, sx + 0.105, y0 + ty + 0.145)
-                square(VIA1, sx, y0 + ty, 0.19)
-                vias.setdefault((net, y0 + ty), []).append(sx)
-
-            # gate bar
-            left = x + shape.fingers[0][0]
-            right = x + shape.fingers[-1][1]
-            if right - left < 0.36:
-                middle = (left + right) / 2
-                left, right = middle - 0.18, middle + 0.18
-            for f0, f1 in shape.fingers:
-                rect(POLY, x + f0, y0 + height, x + f1, y0 + height + 0.3)
-            rect(POLY, left, y0 + height + 0.25, right, y0 + height + 0.57)
-            if device.pcell == "pmos":
-                rect(PSD, x - 0.18, y0 + height, x + shape.width + 0.18, y0 + height + 0.75)
-            count = max(1, int((right - left - 0.2 - 0.16) / 0.36) + 1)
-            start = (left + right) / 2 - (count - 1) * 0.36 / 2
-            for k in range(count):
-                square(CONT, start + k * 0.36, y0 + height + 0.41, 0.16)
-            gy = y0 + self.gate_y[device.gate]
-            rect(M1, left, y0 + height + 0.28, right, gy + 0.15)
-            count = max(1, int((right - left - 0.4) / PITCH) + 1)
-            start = (left + right) / 2 - (count - 1) * PITCH / 2
-            for k in range(count):
-                square(VIA1, start + k * PITCH, gy, 0.19)
-                vias.setdefault((device.gate, gy), []).append(start + k * PITCH)
-            x += shape.width + self.gap
-
-
-def band(kind, net, x0, x1, y0, y1, ties):
-    """One strip of a guard ring: activ, contacts and metal1 (pSD on a p tap)."""
-    rect(ACTIV, x0, y0, x1, y1)
-    rect(M1, x0, y0, x1, y1)
-    if kind == "p":
-        rect(PSD, x0 - 0.1, y0 - 0.1, x1 + 0.1, y1 + 0.1)
-    horizontal = (x1 - x0) >= (y1 - y0)
-    if horizontal:
-        # clear of the ring's sides, whose contacts run the full height
-        for cx in spread(x0 + 1.0, x1 - 1.0):
-            square(CONT, cx, (y0 + y1) / 2, 0.16)
-        ties.append((net, (y0 + y1) / 2))
-    else:
-        for cy in spread(y0 + 0.1, y1 - 0.1):
-            square(CONT, (x0 + x1) / 2, cy, 0.16)
-
-
-def spread(low, high, pitch=0.4):
-    """Contact centres at pitch, centred in low..high, each 0.08 + 0.07 clear of the ends."""
-    count = int((high - low - 0.3) / pitch) + 1
-    start = (low + high) / 2 - (count - 1) * pitch / 2
-    return [start + k * pitch for k in range(count)]
-
-
-def ladder(kind, net, rows, cells, y, vias, ties, half):
-    """Rows stacked inside one guard ring, with a tie band between every two rows."""
-    width = PTAP if kind == "p" else NTAP
-    x0, x1 = -half - width, half + width
-    bottom = y
-    band(kind, net, x0, x1, y, y + width, ties)
-    y += width
-    for row in rows:
-        row.size(cells["shapes"])
-        y += MARGIN - row.bottom
-        row.draw(cells["gds"], y, vias)
-        y += row.top + MARGIN
-        band(kind, net, x0 + width - 0.01, x1 - width + 0.01, y, y + width, ties)
-        y += width
-    band(kind, net, x0, x0 + width, bottom, y, ties)
-    band(kind, net, x1 - width, x1, bottom, y, ties)
-    if kind == "n":
-        rect(NWELL, x0 - 0.5, bottom - 0.5, x1 + 0.5, y + 0.5)
-    return y
+canvas = Canvas("hopra_core")
 
 
 # CIRCUIT
@@ -343,22 +140,22 @@ def caps(y, vias, cell):
     pitch = 11.5 + 1.2 + 2.0
     for k, (bottom, upper) in enumerate(plates):
         x0 = (k - 1.5) * pitch - 5.75
-        top.add(gdstk.Reference(cell, (snap(x0), snap(y))))
+        canvas.place(cell, x0, y)
         tab = x0 + 5.75 + (k - 1.5) * 1.2
         level = min(k, 3 - k)  # mirrored pairs share a level
         by = y - 1.4 - 0.8 * level
-        rect(M5, tab - 0.35, by - 0.35, tab + 0.35, y - 0.3)
-        square(VIA4, tab, by, 0.19)
-        rect(M4, min(tab, TRUNKS[bottom]) - 0.2, by - 0.2, max(tab, TRUNKS[bottom]) + 0.2, by + 0.2)
-        square(VIA3, TRUNKS[bottom], by, 0.19)
+        canvas.rect(M5, tab - 0.35, by - 0.35, tab + 0.35, y - 0.3)
+        canvas.square(VIA4, tab, by, 0.19)
+        canvas.rect(M4, min(tab, TRUNKS[bottom]) - 0.2, by - 0.2, max(tab, TRUNKS[bottom]) + 0.2, by + 0.2)
+        canvas.square(VIA3, TRUNKS[bottom], by, 0.19)
         vias.setdefault((bottom, by), []).append(None)
         ty = y + 11.5 + 2.0 + 0.8 * level
-        rect(TM1, tab - 0.85, y + 11.0, tab + 0.85, ty + 0.85)
-        square(TV1, tab, ty, 0.42)
-        square(M5, tab, ty, 1.0)
-        square(VIA4, tab, ty, 0.19)
-        rect(M4, min(tab, TRUNKS[upper]) - 0.2, ty - 0.2, max(tab, TRUNKS[upper]) + 0.2, ty + 0.2)
-        square(VIA3, TRUNKS[upper], ty, 0.19)
+        canvas.rect(TM1, tab - 0.85, y + 11.0, tab + 0.85, ty + 0.85)
+        canvas.square(TV1, tab, ty, 0.42)
+        canvas.square(M5, tab, ty, 1.0)
+        canvas.square(VIA4, tab, ty, 0.19)
+        canvas.rect(M4, min(tab, TRUNKS[upper]) - 0.2, ty - 0.2, max(tab, TRUNKS[upper]) + 0.2, ty + 0.2)
+        canvas.square(VIA3, TRUNKS[upper], ty, 0.19)
         vias.setdefault((upper, ty), []).append(None)
     return y + 11.5 + 2.0 + 0.8 + 1.0
 
@@ -370,7 +167,7 @@ def main():
         for device in row.devices:
             keys[device.key] = (device.pcell, {"w": device.w, "l": device.l, "ng": device.ng})
     keys["cmim"] = ("cmim", {"w": "11.5u", "l": "11.5u"})
-    gds = draw_pcells(keys)
+    gds = canvas.pcells(keys)
     shapes = {key: Shape(cell) for key, cell in gds.items() if key != "cmim"}
     cells = {"gds": gds, "shapes": shapes}
     for row in rows:
@@ -382,11 +179,11 @@ def main():
     # and OP/ON each cross at most one foreign row.
     vias, ties = {}, []
     y = 0.0
-    y = ladder("n", "VDDA", TAIL_ROWS, cells, y, vias, ties, half)
-    y = ladder("n", "TAIL", input_array_rows[::-1], cells, y + 3.0, vias, ties, half)
-    y = ladder("p", "VSS", NMOS_ROWS, cells, y + 2.0, vias, ties, half)
-    y = ladder("n", "VDDA", OUTPUT_ROWS, cells, y + 2.0, vias, ties, half)
-    y = ladder("p", "VSS", [cmfb_n_row], cells, y + 2.0, vias, ties, half)
+    y = canvas.ladder("n", "VDDA", TAIL_ROWS, cells, y, vias, ties, half)
+    y = canvas.ladder("n", "TAIL", input_array_rows[::-1], cells, y + 3.0, vias, ties, half)
+    y = canvas.ladder("p", "VSS", NMOS_ROWS, cells, y + 2.0, vias, ties, half)
+    y = canvas.ladder("n", "VDDA", OUTPUT_ROWS, cells, y + 2.0, vias, ties, half)
+    y = canvas.ladder("p", "VSS", [cmfb_n_row], cells, y + 2.0, vias, ties, half)
     y = caps(y + 3.0, vias, gds["cmim"])
 
     # TRACKS ON METAL2
@@ -396,10 +193,10 @@ def main():
             continue
         trunk = TRUNKS[net]
         width = half_width(net)
-        rect(M2, min(xs + [trunk]) - 0.2, ty - width, max(xs + [trunk]) + 0.2, ty + width)
-        square(VIA2, trunk, ty, 0.19)
+        canvas.rect(M2, min(xs + [trunk]) - 0.2, ty - width, max(xs + [trunk]) + 0.2, ty + width)
+        canvas.square(VIA2, trunk, ty, 0.19)
     for net, ty in ties:
-        stack(TRUNKS[net], ty, 1, 3)
+        canvas.stack(TRUNKS[net], ty, 1, 3)
 
     # TRUNKS ON METAL3, PORTS AT THE TOP
     reach = {}
@@ -411,18 +208,14 @@ def main():
         if net in PORTS:
             high = y
         width = half_width(net)
-        rect(M3, x - width, low - 0.2, x + width, high + 0.2)
+        canvas.rect(M3, x - width, low - 0.2, x + width, high + 0.2)
         if net in PORTS:
-            rect(PIN3, x - width, high - 0.6, x + width, high + 0.2)
-            top.add(gdstk.Label(net, (snap(x), snap(high - 0.2)), layer=PIN3[0], texttype=PIN3[1]))
+            canvas.label(net, 3, x - width, high - 0.6, x + width, high + 0.2)
     missing = set(PORTS) - set(reach)
     assert not missing, missing
 
-    library = gdstk.Library("hopra_core", unit=1e-6, precision=1e-9)
-    library.add(top, *top.dependencies(True))
-    BUILD.mkdir(parents=True, exist_ok=True)
-    library.write_gds(BUILD / "hopra_core.gds")
-    print(f"hopra_core: {top.bounding_box()}")
+    canvas.write()
+    print(f"hopra_core: {canvas.cell.bounding_box()}")
 
 
 input_array_rows = input_array()

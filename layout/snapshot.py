@@ -8,4 +8,8 @@ view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "true")
 view.zoom_fit()
-view.save_image(png, 480, 1600)
+
+# longer side 1600 pixels, the other to scale
+box = view.active_cellview().cell.dbbox()
+scale = 1600 / max(box.width(), box.height())
+view.save_image(png, max(320, round(box.width() * scale)), max(320, round(box.height() * scale)))
