@@ -62,8 +62,23 @@ pending:
 	@grep -v '^[[:space:]]*$$' signoff/pending | sed 's/^/  /'
 
 # every configuration in signoff/, whole
+# every configuration in signoff/, whole. The whole circuit takes most cores; the drawn
+# blocks run one after another beside it, each printing its log when it ends.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BLOCK_CONFIGS := $(filter-out signoff/hopra.toml,$(CONFIGS))
+WHOLE_JOBS ?= 6
+BLOCK_JOBS ?= 2
 test: setup pending layout seq-test model-test testmode-test
-	set -e; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config; done
+	mkdir -p build/test
+	status=0; \
+	signoff run -j $(WHOLE_JOBS) signoff/hopra.toml & whole=$$!; \
+	for config in $(BLOCK_CONFIGS); do \
+	  log=build/test/$$(basename $$config .toml).log; \
+	  signoff run -j $(BLOCK_JOBS) $$config > $$log 2>&1 || status=1; \
+	  echo "==== signoff run $$config"; cat $$log; \
+	done; \
+	wait $$whole || status=1; \
+	exit $$status
 
 # BIAS RELEASE OVER DEVICE WIDTH
 # bias_wake at every corner on copies of hopra_bias with one device at 0.8, 1.0 and

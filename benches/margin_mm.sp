@@ -54,7 +54,12 @@ if cmp_zero < vhalf & cmp_full > vhalf
 end
 let vos_out_mv = vzero*1e3
 let vfull_mv = vfull*1e3
+
+* STAGE GAIN
+* From the zero and +0.25 V samples, so the output offset drops out.
+let gain_mm = (vfull - vzero)/0.25
 echo "vfull_mv = $&vfull_mv"
+echo "gain_mm = $&gain_mm"
 echo "vos_out_mv = $&vos_out_mv"
 echo "fires = $&fires"
 .endc

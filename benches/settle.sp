@@ -8,8 +8,9 @@ VDDA vdda 0 {vdd}
 VDDD vddd 0 {vddd}
 
 * CLOCKS
-* Normal phases up to the PHI2 that starts at 551 ns, which is held for 500 ns:
-* its end value is the settled value of the same step.
+* Normal phases up to the PHI2 that starts at 551 ns, which is held: its value 148 ns
+* later is the settled value of the same step. The model bench reads it there too,
+* and at tt that moved the settle time by 0.005 ns against a value read 499 ns later.
 VPHI1 phi1 0 PWL(0 0 1n 0 1.2n {vdd} 49.5n {vdd} 49.7n 0 101n 0 101.2n {vdd} 149.5n {vdd} 149.7n 0
 + 201n 0 201.2n {vdd} 249.5n {vdd} 249.7n 0 301n 0 301.2n {vdd} 349.5n {vdd} 349.7n 0
 + 401n 0 401.2n {vdd} 449.5n {vdd} 449.7n 0 501n 0 501.2n {vdd} 549.5n {vdd} 549.7n 0)
@@ -33,7 +34,7 @@ XTB inp inn phi1 phi2 pd ten tclk pdseq swap voutp voutn cmp p1s vdda vddd hopra
 .save voutp voutn xtb.phi2 vdda
 
 .control
-tran 0.05n 1060n
+tran 0.05n 705n
 let vd = v(voutp) - v(voutn)
 let cm = (v(voutp) + v(voutn))/2
 let failed = 0
@@ -48,8 +49,8 @@ meas tran vsup find v(vdda) at=500n
 let half = vsup/2
 meas tran t0 when v(xtb.phi2)=$&half rise=6
 meas tran vstart find vd at=550n
-meas tran vfinal find vd at=1050n
-meas tran cmfinal find cm at=1050n
+meas tran vfinal find vd at=700n
+meas tran cmfinal find cm at=700n
 if vsup > 1e8 | t0 < 0 | vstart > 1e8 | vfinal > 1e8 | cmfinal > 1e8
   let failed = 1
 end
@@ -61,7 +62,7 @@ let step_v = vfinal - vstart
 let band = 1e-3*abs(vfinal)
 let outside = abs(vd - vfinal) - band
 let t_last = -1
-meas tran t_last when outside=0 cross=last from=$&t0 to=1050n
+meas tran t_last when outside=0 cross=last from=$&t0 to=700n
 if t_last < 0
   let failed = 1
 end
@@ -82,13 +83,13 @@ if (cmmax - cmfinal)*1e3 > cm_dip_mv
 end
 let cm_outside = abs(cm - cmfinal) - 5e-3
 let cm_worst = 1e9
-meas tran cm_worst max cm_outside from=$&t0 to=1050n
+meas tran cm_worst max cm_outside from=$&t0 to=700n
 if cm_worst > 1e8
   let failed = 1
 end
 let tc_last = t0
 if cm_worst > 0
-  meas tran tc_last when cm_outside=0 cross=last from=$&t0 to=1050n
+  meas tran tc_last when cm_outside=0 cross=last from=$&t0 to=700n
 end
 let cm_rec_ns = (tc_last - t0)*1e9
 

@@ -48,6 +48,8 @@ let vhalf = 0.5*v(vdda)[0]
 * left out: 0 and 1 after the release at 5 ns, 10 and 11 after the one at 1005 ns.
 compose samples values 2 3 4 5 6 7 12 13
 let nsample = length(samples)
+let vins = vector(nsample)
+let vouts = vector(nsample)
 let err_max = 0
 let cm_max = 0
 let hold_max = 0
@@ -124,6 +126,8 @@ while i < nsample
   end
   let valid = (t_last - t_open)*1e9
 
+  let vins[i] = vin
+  let vouts[i] = vout
   let vin_mv = vin*1e3
   let vout_mv = vout*1e3
   echo "sample $&k: vin $&vin_mv mV, vout $&vout_mv mV, error $&err mV, cm error $&cm mV, held change $&hold mV, opening $&exc mV, within 1 mV after $&valid ns"
@@ -145,9 +149,22 @@ while i < nsample
   let i = i + 1
 end
 
+* CLOSED-LOOP GAIN AND LINEARITY
+* Least-squares line through the counted samples; INL is the largest distance of a
+* sample's output from it.
+let sx = nsample*mean(vins)
+let sy = nsample*mean(vouts)
+let sxx = nsample*mean(vins*vins)
+let sxy = nsample*mean(vins*vouts)
+let gain = (nsample*sxy - sx*sy)/(nsample*sxx - sx*sx)
+let intercept = (sy - gain*sx)/nsample
+let inl_mv = 1e3*vecmax(abs(vouts - intercept - gain*vins))
+
 if failed > 0
   echo "stage: a measure failed, no figure printed"
 else
+  echo "gain = $&gain"
+  echo "inl_mv = $&inl_mv"
   echo "max_err_mv = $&err_max"
   echo "cm_err_mv = $&cm_max"
   echo "hold_err_mv = $&hold_max"

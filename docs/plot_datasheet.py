@@ -43,7 +43,7 @@ def settle(run: Path, out: Path) -> int:
     rows = numbers(wave, 3)
     if not rows:
         return fail(f"{wave} holds no data")
-    final = min(rows, key=lambda r: abs(r[0] - 1050e-9))[1]
+    final = min(rows, key=lambda r: abs(r[0] - 700e-9))[1]  # where benches/settle.sp reads it
     start = 551e-9
     window = [r for r in rows if start - 5e-9 <= r[0] <= start + 60e-9]
     t = [(r[0] - start) * 1e9 for r in window]
