@@ -1,4 +1,4 @@
-HOPRA core alone: differential loop gain at the stage's feedback factor and 1 pF loads
+HOPRA core alone: differential loop gain at the stage's feedback factor and output load
 .include $ROOT/circuits/bias.spice
 .options num_threads=1 method=gear reltol=1e-5 vntol=1e-8 rshunt=1e12
 
@@ -23,6 +23,8 @@ VPRE spre 0 PWL(0 {vdd} 149.5n {vdd} 149.7n 0)
 VPREB spreb 0 PWL(0 0 149.5n 0 149.7n {vdd})
 VP2 sp2 0 PWL(0 0 151n 0 151.2n {vdd})
 VP2B sp2b 0 PWL(0 {vdd} 151n {vdd} 151.2n 0)
+VP2H sp2h 0 PWL(0 {vdd} 149.5n {vdd} 149.7n 0 151n 0 151.2n {vdd})
+VP2HB sp2hb 0 PWL(0 0 149.5n 0 149.7n {vdd} 151n {vdd} 151.2n 0)
 XDPDI spdi pdi vdra bdrv
 XDPDIB spdib pdib vdra bdrv
 XDPRE spre pre vdra bdrv
@@ -31,33 +33,46 @@ XDP1 spre p1 vdra bdrv
 XDP1B spreb p1b vdra bdrv
 XDP2 sp2 p2 vdra bdrv
 XDP2B sp2b p2b vdra bdrv
+XDP2H sp2h p2h vdra bdrv
+XDP2HB sp2hb p2hb vdra bdrv
 
 * REFERENCES THROUGH 200 OHM, IREF FROM ITS OWN RAIL
 VCMI_S vcmi_b 0 0.35
 VCMO_S vcmo_b 0 0.57
+VTEST_S vtest_b 0 0.8075
 RCMI vcmi_b vcmi 200
 RCMO vcmo_b vcmo 200
+RTEST vtest_b vtest 200
 CCMI vcmi 0 100p
 CCMO vcmo 0 100p
+CTEST vtest 0 100p
 VIREF_S viref_b 0 1.5
 IREF_S viref_b iref 10u
 
 XBIAS iref vbpt vcn vcp vbpref pdi pdib vdda 0 hopra_bias
 XCORE xp xn op on vcmo vbpt vcn vcp vbpref p1 p1b p2 p2b pre preb pdi vdda 0 hopra_core
 
-* FEEDBACK NETWORK, THE STAGE'S CAPACITORS
-* Cs 1 pF and Cf 0.5 pF per side in units of 0.25 pF; the Cs bottom plates meet at
-* the source's common mode, as S3 joins them in the amplification phase.
+* FEEDBACK NETWORK, THE STAGE'S CAPACITORS AND ITS S1 AND S3
+* Cs 1 pF and Cf 0.5 pF per side in units of 0.25 pF. As in the stage, S1 sets the Cs
+* bottom plates to the source's common mode while P1 is high, and in the
+* amplification phase they float, joined by S3.
 VCB_S cb_s 0 0.6
-RCB cb_s cb 1k
-XCS1P xp cb cap_cmim w=12.9u l=12.9u
-XCS2P xp cb cap_cmim w=12.9u l=12.9u
-XCS3P xp cb cap_cmim w=12.9u l=12.9u
-XCS4P xp cb cap_cmim w=12.9u l=12.9u
-XCS1N xn cb cap_cmim w=12.9u l=12.9u
-XCS2N xn cb cap_cmim w=12.9u l=12.9u
-XCS3N xn cb cap_cmim w=12.9u l=12.9u
-XCS4N xn cb cap_cmim w=12.9u l=12.9u
+RCBP cb_s sap 1k
+RCBN cb_s san 1k
+XS1NP sap p1 cbp 0 sg13_lv_nmos w=12u l=0.5u ng=2
+XS1PP sap p1b cbp vdda sg13_lv_pmos w=24u l=0.2u ng=4
+XS1NN san p1 cbn 0 sg13_lv_nmos w=12u l=0.5u ng=2
+XS1PN san p1b cbn vdda sg13_lv_pmos w=24u l=0.2u ng=4
+XS3N cbp p2 cbn 0 sg13_lv_nmos w=12u l=0.5u ng=2
+XS3P cbp p2b cbn vdda sg13_lv_pmos w=24u l=0.2u ng=4
+XCS1P xp cbp cap_cmim w=12.9u l=12.9u
+XCS2P xp cbp cap_cmim w=12.9u l=12.9u
+XCS3P xp cbp cap_cmim w=12.9u l=12.9u
+XCS4P xp cbp cap_cmim w=12.9u l=12.9u
+XCS1N xn cbn cap_cmim w=12.9u l=12.9u
+XCS2N xn cbn cap_cmim w=12.9u l=12.9u
+XCS3N xn cbn cap_cmim w=12.9u l=12.9u
+XCS4N xn cbn cap_cmim w=12.9u l=12.9u
 XCF1P xp fp cap_cmim w=12.9u l=12.9u
 XCF2P xp fp cap_cmim w=12.9u l=12.9u
 XCF1N xn fn cap_cmim w=12.9u l=12.9u
@@ -77,15 +92,65 @@ XS5PN fn p2b on vdda sg13_lv_pmos w=24u l=0.2u ng=4
 XS6N op p1 on 0 sg13_lv_nmos w=3u l=0.5u ng=1
 XS6P op p1b on vdda sg13_lv_pmos w=6u l=0.2u ng=1
 
-* LOADS, 1 PF PER SIDE
-XCL1P op 0 cap_cmim w=12.9u l=12.9u
-XCL2P op 0 cap_cmim w=12.9u l=12.9u
-XCL3P op 0 cap_cmim w=12.9u l=12.9u
-XCL4P op 0 cap_cmim w=12.9u l=12.9u
-XCL1N on 0 cap_cmim w=12.9u l=12.9u
-XCL2N on 0 cap_cmim w=12.9u l=12.9u
-XCL3N on 0 cap_cmim w=12.9u l=12.9u
-XCL4N on 0 cap_cmim w=12.9u l=12.9u
+* HOLD SWITCH S7 AND ITS CHARGE DUMMIES, AS IN HOPRA_SCNET
+* P2H is P2 or PRE, as clkgen makes it.
+XS7NP op p2h voutp 0 sg13_lv_nmos w=90u l=0.5u ng=20
+XS7PP op p2hb voutp vdda sg13_lv_pmos w=180u l=0.2u ng=40
+XS7NN on p2h voutn 0 sg13_lv_nmos w=90u l=0.5u ng=20
+XS7PN on p2hb voutn vdda sg13_lv_pmos w=180u l=0.2u ng=40
+XD7NP voutp p2hb voutp 0 sg13_lv_nmos w=48.6u l=0.5u ng=20
+XD7PP voutp p2h voutp vdda sg13_lv_pmos w=97.2u l=0.2u ng=40
+XD7NN voutn p2hb voutn 0 sg13_lv_nmos w=48.6u l=0.5u ng=20
+XD7PN voutn p2h voutn vdda sg13_lv_pmos w=97.2u l=0.2u ng=40
+
+* PIN LOADS, 1 PF PER SIDE
+XCL1P voutp 0 cap_cmim w=12.9u l=12.9u
+XCL2P voutp 0 cap_cmim w=12.9u l=12.9u
+XCL3P voutp 0 cap_cmim w=12.9u l=12.9u
+XCL4P voutp 0 cap_cmim w=12.9u l=12.9u
+XCL1N voutn 0 cap_cmim w=12.9u l=12.9u
+XCL2N voutn 0 cap_cmim w=12.9u l=12.9u
+XCL3N voutn 0 cap_cmim w=12.9u l=12.9u
+XCL4N voutn 0 cap_cmim w=12.9u l=12.9u
+
+* COMPARATOR FRONT END ON OP/ON, AS IN HOPRA_COMP, IDLE (CKC LOW)
+* In P2 CA and CC hang on OP and ON behind their P2 switches, with CB and CD at VCMO
+* on the input pair's gates. The late bottom-plate phases P1L1 and P1L2 are P1B and P1
+* here. Idle, the tail is off and the reset devices hold the pair's drains at VSS;
+* the latch behind them is left out.
+XCA cinp cba cap_cmim w=8.5u l=8.5u
+XCB cinp cbb cap_cmim w=8.5u l=8.5u
+XCC cinn cbc cap_cmim w=8.5u l=8.5u
+XCD cinn cbd cap_cmim w=8.5u l=8.5u
+XMA1N cba p1 vtest 0 sg13_lv_nmos w=4u l=0.5u ng=2
+XMA1P cba p1b vtest vdda sg13_lv_pmos w=4u l=0.2u ng=2
+XMA2N cba p2 op 0 sg13_lv_nmos w=4u l=0.5u ng=2
+XMA2P cba p2b op vdda sg13_lv_pmos w=8u l=0.2u ng=2
+XMB1N cbb p1 vtest 0 sg13_lv_nmos w=4u l=0.5u ng=2
+XMB1P cbb p1b vtest vdda sg13_lv_pmos w=4u l=0.2u ng=2
+XMB2N cbb p2 vcmo 0 sg13_lv_nmos w=4u l=0.5u ng=2
+XMB2P cbb p2b vcmo vdda sg13_lv_pmos w=4u l=0.2u ng=2
+XMC1N cbc p1 vcmo 0 sg13_lv_nmos w=4u l=0.5u ng=2
+XMC1P cbc p1b vcmo vdda sg13_lv_pmos w=4u l=0.2u ng=2
+XMC2N cbc p2 on 0 sg13_lv_nmos w=4u l=0.5u ng=2
+XMC2P cbc p2b on vdda sg13_lv_pmos w=4u l=0.2u ng=2
+XMD1N cbd p1 vcmo 0 sg13_lv_nmos w=4u l=0.5u ng=2
+XMD1P cbd p1b vcmo vdda sg13_lv_pmos w=4u l=0.2u ng=2
+XMD2N cbd p2 vcmo 0 sg13_lv_nmos w=4u l=0.5u ng=2
+XMD2P cbd p2b vcmo vdda sg13_lv_pmos w=4u l=0.2u ng=2
+XMTPN cinp p1 vcmo 0 sg13_lv_nmos w=0.5u l=0.5u ng=1
+XMTPP cinp p1b vcmo vdda sg13_lv_pmos w=0.5u l=0.2u ng=1
+XMTNN cinn p1 vcmo 0 sg13_lv_nmos w=0.5u l=0.5u ng=1
+XMTNP cinn p1b vcmo vdda sg13_lv_pmos w=0.5u l=0.2u ng=1
+XMT cs vdda vdda vdda sg13_lv_pmos w=2u l=0.3u ng=1
+XMIP cxa cinp cs vdda sg13_lv_pmos w=16u l=1u ng=8
+XMIN cxb cinn cs vdda sg13_lv_pmos w=16u l=1u ng=8
+XMRA cxa vdda 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMRB cxb vdda 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* Left out of the stage: the estimated wire loads of circuits/hopra.spice (OP/ON 15 fF,
+* XP/XN 4 fF each), the SWAP switches ahead of S1, and clkgen's P2H/P2HB drivers
+* (drivers as large as clkgen's moved pm_deg by under 0.01 deg at tt).
 
 * INJECTION PROBES
 * Two windows of 100 ns (from 230 and 360 ns), each after 30 ns of settling, with
@@ -133,6 +198,10 @@ let sa[4] = 2
 let sa[5] = 1
 let tm = vector(6)
 let tp = vector(6)
+let am = vector(6)
+let ap = vector(6)
+let bm = vector(6)
+let bp = vector(6)
 let k = 0
 while k < 6
   let om = 2*pi*fr[k]
@@ -154,6 +223,10 @@ while k < 6
   let za = (mean(xa*cos(om*ta)) - j(mean(xa*sin(om*ta))))/(mean(ya*cos(om*ta)) - j(mean(ya*sin(om*ta))))
   let zb = (mean(yb*cos(om*tb)) - j(mean(yb*sin(om*tb))))/(mean(xb*cos(om*tb)) - j(mean(xb*sin(om*tb))))
   let tl = -za*zb
+  let am[k] = mag(za)
+  let ap[k] = 180/pi*ph(za)
+  let bm[k] = mag(zb)
+  let bp[k] = 180/pi*ph(zb)
   let tm[k] = mag(tl)
   let tp[k] = 180/pi*ph(tl)
   let k = k + 1
@@ -178,6 +251,8 @@ if pm_deg > -1000
   echo "fc_mhz = $&fc_mhz"
 end
 echo "cm_out = $&cm_out"
-print tm tp
+* the two halves at every tone: A = VOD/VXD and beta = VXD/VOD, magnitude and phase in degrees
+set width=150
+print fr am ap bm bp tm tp
 .endc
 .end

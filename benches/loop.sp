@@ -109,6 +109,10 @@ let sa[4] = 2
 let sa[5] = 1
 let tm = vector(6)
 let tp = vector(6)
+let am = vector(6)
+let ap = vector(6)
+let bm = vector(6)
+let bp = vector(6)
 let k = 0
 while k < 6
   let om = 2*pi*fr[k]
@@ -130,6 +134,10 @@ while k < 6
   let za = (mean(xa*cos(om*ta)) - j(mean(xa*sin(om*ta))))/(mean(ya*cos(om*ta)) - j(mean(ya*sin(om*ta))))
   let zb = (mean(yb*cos(om*tb)) - j(mean(yb*sin(om*tb))))/(mean(xb*cos(om*tb)) - j(mean(xb*sin(om*tb))))
   let tl = -za*zb
+  let am[k] = mag(za)
+  let ap[k] = 180/pi*ph(za)
+  let bm[k] = mag(zb)
+  let bp[k] = 180/pi*ph(zb)
   let tm[k] = mag(tl)
   let tp[k] = 180/pi*ph(tl)
   let k = k + 1
@@ -209,6 +217,9 @@ if fp3 > 0
 end
 echo "cm_out = $&cm_out"
 echo "vcmctl = $&vcmctl"
-print tm tp zr
+* the two halves at every tone: A = VOD/VXD and beta = VXD/VOD, magnitude and phase in degrees
+set width=150
+print fr am ap bm bp tm tp
+print fm zr
 .endc
 .end

@@ -26,11 +26,13 @@ XTB inp inn phi1 phi2 pd ten tclk pdseq swap voutp voutn cmp p1s vdda vddd hopra
 
 .control
 * in PHI2 the amplifier holds XP - XN at its own offset plus Vout/A
-tran 0.1n 160n
-meas tran vxp find v(xtb.x1.xp) at=159n
-meas tran vxn find v(xtb.x1.xn) at=159n
+* Read 48 ns into PHI2: on three seeds at tt the residue there was within 0.2 uV of
+* its value 108 ns into PHI2 (copy of this deck, core extracted, commit afc04e9).
+tran 0.1n 100n
+meas tran vxp find v(xtb.x1.xp) at=99n
+meas tran vxn find v(xtb.x1.xn) at=99n
 let voutd = v(voutp) - v(voutn)
-meas tran vod find voutd at=159n
+meas tran vod find voutd at=99n
 let vos_mv = (vxp - vxn)*1e3
 let vout_mv = vod*1e3
 echo "vout_mv = $&vout_mv"

@@ -1,5 +1,8 @@
-from common import (M2, M3, M4, M5, TM1, TV1, VIA2, VIA3, VIA4, MARGIN, PITCH, Canvas, Row, Shape,
-                    alternate, nmos, pmos)
+import sys
+from pathlib import Path
+
+from common import (M1, M2, M3, M4, M5, TM1, TV1, VIA1, VIA2, VIA3, VIA4, MARGIN, PITCH, Canvas, Row, Shape,
+                    Supply, alternate, nmos, pmos)
 
 SUPPLIES = {"VSS", "VDDA", "TAIL"}
 
@@ -132,6 +135,29 @@ for k, (left, right) in enumerate(PAIRS):
     TRUNKS[left], TRUNKS[right] = -(edge + k * PITCH * 1.5), edge + k * PITCH * 1.5
 PORTS = "XP XN OP ON VCMO VBPT VCN VCP VBPREF P1 P1B P2 P2B PRE PREB PDI VDDA VSS".split()
 
+# SUPPLY STRAPS
+# VDDA and VSS are ports on TopMetal1 straps up both sides of the cell, VDDA inside,
+# clear of the capacitors' TopMetal1. Only the tail header, the output headers and the
+# mirrors draw supply current; their rows take the supply on a widened Metal2 track
+# with a column of Via1 on every supply stripe, run out to both straps and stacked up.
+# The drop is taken from the straps' top ends, where the macro feeds the core.
+DROP_MV = 5.0                              # port to any device, at tt currents
+STRAP_WIDTH = 3.5
+STRAP_EDGE = {"VDDA": 29.6, "VSS": 34.8}  # inner edge, |x|
+REACH = 1.0                                # half height of the Metal2 run-out and stacks
+# row: (supply, Via1 offsets from the track, Metal2 band below and above the track)
+# The bands keep 0.3 um to the next track, past Mn.e for lines over 0.39 um.
+STRAPPED = {"header": ("VDDA", (-0.44, 0.0, 0.44), (-0.55, 0.55)),
+            "headers": ("VDDA", (-0.44, 0.0), (-0.55, 0.4)),
+            "mirrors": ("VSS", (-0.44, 0.0), (-0.55, 0.4))}
+
+# tt currents in uA of the devices on VDDA and VSS, by schematic name: the settle
+# bench's stimulus on the whole stage's schematic at tt, PHI2 held and settled
+# (mean over 1030-1050 ns)
+TT_UA = {"MH0": 186.2, "MH9": 91.0, "MH10": 90.7,
+         "M3B": 45.0, "M3A1": 46.4, "M3A2": 46.4, "M3A3": 46.4,
+         "M4B": 44.4, "M4A1": 46.4, "M4A2": 46.4, "M4A3": 46.4}
+
 
 def caps(y, vias, cell):
     """Cc2 Cr2 | Cr1 Cc1 in a row: bottom plates (metal5) down to a metal4 line each,
@@ -158,6 +184,102 @@ def caps(y, vias, cell):
         canvas.square(VIA3, TRUNKS[upper], ty, 0.19)
         vias.setdefault((upper, ty), []).append(None)
     return y + 11.5 + 2.0 + 0.8 + 1.0
+
+
+def finger_amps(rows):
+    """Each drawn device's share of its schematic device's tt current, by drawn width."""
+    width = {}
+    for row in rows:
+        for device in row.devices:
+            base = device.name.split("_")[0]
+            width[base] = width.get(base, 0.0) + float(device.w[:-1])
+    amps = {}
+    for row in rows:
+        for device in row.devices:
+            base = device.name.split("_")[0]
+            amps[device.name] = TT_UA.get(base, 0.0) * 1e-6 * float(device.w[:-1]) / width[base]
+    return amps
+
+
+def straps(rows, vias, top, networks):
+    """The supply straps, each strapped row's run-out and stacks, and the resistor
+    network of both supplies from the straps' top ends down to every supply stripe."""
+    amps = finger_amps(rows)
+    stacks = {}
+    for row in rows:
+        if row.name not in STRAPPED:
+            continue
+        net, offsets, (below, above) = STRAPPED[row.name]
+        supply = networks[net]
+        ty = row.y0 + row.tracks[net]
+        edge = STRAP_EDGE[net]
+
+        # stripes, their Via1 columns and the current each one carries
+        stripes = []
+        for device, shape in zip(row.devices, row.shapes):
+            current = amps[device.name] / device.ng
+            for k, (sx, stripe) in enumerate(zip(shape.stripes, device.stripes)):
+                if stripe != net:
+                    continue
+                fingers = (k > 0) + (k < device.ng)
+                x = device.x + sx
+                canvas.rect(M1, x - 0.105, ty + offsets[0] - 0.145, x + 0.105, ty + offsets[-1] + 0.145)
+                for offset in offsets:
+                    if offset:
+                        canvas.square(VIA1, x, ty + offset, 0.19)
+                reach = max(row.tracks[net], shape.height - row.tracks[net])
+                stripes.append((x, fingers * current, reach, f"{device.name}.s{k}"))
+        stripes.sort()
+
+        # other Metal2 of the row ends here; the run-out is wide beyond it
+        foreign = [x for (other, y), xs in vias.items() if other != net and row.y0 + row.bottom - 0.5 <= y <= row.y0 + row.top + 0.5
+                   for x in xs + [TRUNKS[other]] if x is not None]
+        clear = max(abs(x) for x in foreign) + 0.2 + 0.3
+        outer = edge + STRAP_WIDTH
+        canvas.rect(M2, -outer, ty + below, outer, ty + above)
+        for sign in (-1, 1):
+            canvas.rect(M2, sign * clear, ty - REACH, sign * outer, ty + REACH)
+
+        # Network: Via1 and half the stripe beyond it (its current leaves along it),
+        # then the track from stripe to stripe and out to both straps. The centre
+        # trunks still reach these tracks; leaving them out overstates the drop.
+        names = []
+        for x, current, reach, node in stripes:
+            supply.vias(node, node + ".m1", 1, len(offsets))
+            supply.wire(node + ".m1", node + ".dev", 1, reach / 2, 0.16)
+            supply.sink(node + ".dev", current)
+            names.append((x, node))
+        chain = [(-clear, f"{row.name}.clear-1")] + names + [(clear, f"{row.name}.clear1")]
+        for (xa, a), (xb, b) in zip(chain, chain[1:]):
+            supply.wire(a, b, 2, xb - xa, above - below)
+
+        # stacks at both straps
+        for sign in (-1, 1):
+            x0, x1 = sorted((sign * edge, sign * outer))
+            for level in (3, 4, 5):
+                canvas.rect({3: M3, 4: M4, 5: M5}[level], x0, ty - REACH, x1, ty + REACH)
+            counts = [canvas.via_array(2, x0, ty - REACH, x1, ty + REACH),
+                      canvas.via_array(3, x0, ty - REACH, x1, ty + REACH),
+                      canvas.via_array(4, x0, ty - REACH, x1, ty + REACH),
+                      canvas.via_array(5, x0 + 0.43, ty - REACH + 0.11, x1 - 0.43, ty + REACH - 0.11)]
+            side = f"{row.name}.clear{sign}"
+            supply.wire(side, f"{side}.m2", 2, abs(sign * (edge + STRAP_WIDTH / 2) - sign * clear), 2 * REACH)
+            node = f"{side}.m2"
+            for level, count in zip((2, 3, 4, 5), counts):
+                supply.vias(node, f"{side}.m{level + 1}", level, count)
+                node = f"{side}.m{level + 1}"
+            stacks.setdefault((net, sign), []).append((ty, node))
+
+    # straps, fed at their top ends
+    for net, edge in STRAP_EDGE.items():
+        for sign in (-1, 1):
+            x0, x1 = sorted((sign * edge, sign * (edge + STRAP_WIDTH)))
+            canvas.rect(TM1, x0, 0.0, x1, top)
+            canvas.label(net, 6, x0, top - STRAP_WIDTH, x1, top)
+            above, previous = top, networks[net].port
+            for ty, node in sorted(stacks.get((net, sign), []), reverse=True):
+                networks[net].wire(previous, node, 6, above - ty, STRAP_WIDTH)
+                above, previous = ty, node
 
 
 def main():
@@ -209,13 +331,20 @@ def main():
             high = y
         width = half_width(net)
         canvas.rect(M3, x - width, low - 0.2, x + width, high + 0.2)
-        if net in PORTS:
+        if net in PORTS and net not in STRAP_EDGE:
             canvas.label(net, 3, x - width, high - 0.6, x + width, high + 0.2)
     missing = set(PORTS) - set(reach)
     assert not missing, missing
 
-    canvas.write()
+    # SUPPLY STRAPS AND THEIR STATIC DROP
+    networks = {net: Supply(net, f"{net}.port") for net in STRAP_EDGE}
+    straps(rows, vias, y, networks)
+    worst = max(supply.report(DROP_MV) for supply in networks.values())
+
+    canvas.write(Path(sys.argv[1]) if len(sys.argv) > 1 else None)
     print(f"hopra_core: {canvas.cell.bounding_box()}")
+    if worst > DROP_MV:
+        raise SystemExit(f"hopra_core: static supply drop {worst:.2f} mV, over the {DROP_MV:g} mV budget")
 
 
 input_array_rows = input_array()
