@@ -3,7 +3,7 @@ CONFIG := signoff/hopra.toml
 DESIGN := sweeps/design.toml
 CORNER ?= tt
 BENCH ?= stage
-LEAVES := core
+LEAVES := core scnet
 
 .PHONY: setup tables layout $(addprefix layout-,$(LEAVES)) layout-png demo sim crossings test pending results bias-release wake-sweep gain-temp datasheet testmode-sweep seq-test model-test testmode-test clean
 

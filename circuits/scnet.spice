@@ -14,16 +14,12 @@ XMSWNPN VINP SWAP SAN VSS sg13_lv_nmos w=12u l=0.5u ng=2
 XMSWPPN VINP SWAPB SAN VDDA sg13_lv_pmos w=24u l=0.2u ng=4
 XMSWNNP VINN SWAP SAP VSS sg13_lv_nmos w=12u l=0.5u ng=2
 XMSWPNP VINN SWAPB SAP VDDA sg13_lv_pmos w=24u l=0.2u ng=4
-Cw_sap SAP VSS 4f
-Cw_san SAN VSS 4f
 
 * S1 SAMPLING, BOTTOM PLATE ON P1D
 XMS1NP SAP P1D BP VSS sg13_lv_nmos w=12u l=0.5u ng=2         ; 0.62 kohm, half of S1 + SWAP (2 kohm)
 XMS1PP SAP P1DB BP VDDA sg13_lv_pmos w=24u l=0.2u ng=4
 XMS1NN SAN P1D BN VSS sg13_lv_nmos w=12u l=0.5u ng=2
 XMS1PN SAN P1DB BN VDDA sg13_lv_pmos w=24u l=0.2u ng=4
-Cw_bp BP VSS 10f
-Cw_bn BN VSS 10f
 
 * S3 CS BOTTOM SHORT ON P2
 XMS3N BP P2 BN VSS sg13_lv_nmos w=12u l=0.5u ng=2            ; 0.62 kohm against 1 kohm
@@ -44,8 +40,6 @@ XCF1P XP FP cap_cmim w=12.9u l=12.9u
 XCF2P XP FP cap_cmim w=12.9u l=12.9u
 XCF1N XN FN cap_cmim w=12.9u l=12.9u
 XCF2N XN FN cap_cmim w=12.9u l=12.9u
-Cw_fp FP VSS 5f
-Cw_fn FN VSS 5f
 
 * S2 INPUT RESET ON P1
 * An NMOS alone: at VCMI (0.25-0.45 V) the PMOS would see |VGS| below its threshold.

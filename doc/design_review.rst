@@ -251,3 +251,45 @@ Model, sequencer and test mode
      - low
      - The model's comparator reads OP/ON, shorted until S7 closes.
      - logic bench (15 failures for a copy reading early, commit 9079ba4, model).
+
+The drawn macro
+---------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 7 30 26
+
+   * - Tag
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - M1
+     - Listing the macro in place of the leaves would leave the model bench without hopra_core and
+       judge pm on a schematic core.
+     - high
+     - Open: the macro is not assembled yet. It will be listed beside the leaves, not in their place.
+     - To come with the macro: ``signoff sim`` of loop, gain and model naming the netlist each took.
+   * - M2
+     - VDDA and VSS reached the core on two 0.3 um Metal3 trunks from its top edge: about 65 ohm to the
+       tail header and about 12 mV of drop there and under the mirrors, which capacitance-only
+       extraction does not show.
+     - high
+     - TopMetal1 straps up both sides of the core; the rows that draw current take it on widened Metal2
+       tracks with two or three Via1 on every supply stripe, run out to both straps. Each layout script
+       computes its drop from its own geometry and the kit's sheet resistances, prints it, and fails
+       over 5 mV.
+     - ``make layout``: the core's VDDA 0.73 mV and VSS 0.87 mV at tt currents; settle, pm, mirror_pole,
+       cm_pm and gain within 0.05 of their earlier figures on the strapped core.
+   * - M3
+     - An abstract with OBS only over drawn metal lets the platform's router run over XP/XN; P1S beside
+       the held outputs.
+     - high
+     - Open: the abstract comes with the macro.
+     - To come: signoff's lef check of hopra.lef; the extracted coupling onto VOUTP/VOUTN.
+   * - M4
+     - LVS of the macro against hopra.spice, whose hopra subcircuit holds ideal wire capacitors.
+     - high
+     - Open: the top-level estimates move into a wrapper when the macro is drawn; the drawn leaves'
+       own estimates are gone from their schematics.
+     - To come: LVS of hopra in signoff/hopra_macro.toml.

@@ -167,3 +167,18 @@ The first circuit fault for the model (the tail's bias copy XM0R drawn at L = 1 
 
 ## Make targets lost in a merge
 Resolving the Makefile's merge conflicts dropped the recipes of testmode-test, testmode-sweep, gain-temp and datasheet while their names stayed in .PHONY. GNU make takes a phony name with no rule as a target with nothing to do, so `make test` in the CI run of commit 72dea53 ran no testmode-test and still passed. The four targets are back; `make -n` lists each recipe.
+
+## core_loop gave a second answer for the stage's loop
+At tt core_loop read a crossover of 66.9 MHz and 65.9 deg against the loop bench's 43.9 MHz and 75.3 deg, and pm_core was 63.8 deg at ss_cold (CI of commit 3a4196a). With both benches printing A and beta at the same tones, beta agreed (0.243) and |A| was 1.5 times higher in core_loop at every tone, so core_loop's amplifier saw less load than the stage's. Its load was 1 pF straight on OP/ON. In the stage, OP/ON also carry S7 (about 0.65 pF of gate-channel capacitance when on) with its dummies and the pins behind it, plus the comparator's CA and CC behind their P2 switches, and the Cs bottom plates float joined by S3. core_loop now holds all of these as devices. It reads 43.98 MHz and 75.35 deg at tt against the loop bench's 44.01 MHz and 75.45 deg, and stays within 0.7 deg of it at every corner; pm_core reads 74.5 to 76.3 deg (`signoff run signoff/hopra_core.toml`, extracted core, strapped, commit 0ea3e3e's circuits). A copy without S7, the 1 pF straight on OP/ON, reads 64.0 MHz and 68.75 deg at tt, so S7 costs 20 MHz of crossover and adds 6.6 deg of margin.
+
+## Fewer S7 fingers broke the held output
+Each finger of a drawn device is a device in the extraction, and S7 with its dummies is 240 of the 304 devices of the extracted scnet, which made a whole-circuit stage run at tt take 316 s against 210 s with scnet as a schematic (`signoff sim ... stage --corner tt`, first layout of scnet). A copy of scnet's schematic with S7 and its dummies at 4 and 8 fingers in place of 20 and 40 read a held change of 9.32 mV at tt and 6.97 mV at ff_hot, against 0.74 and 1.76 mV (stage, every block schematic, commit afc04e9). The dummies' charge matches S7's only at the finger count they were sized at, so S7 keeps its 20 and 40 fingers, and CI time was taken from the benches' simulated time instead.
+
+## Hold switch and S2 over budget once the wires had resistance
+The first drawn S7 path used 0.2 um Metal2, 0.3 um Metal3 trunks and single vias. A copy of signoff/hopra_scnet.toml with parasitics = "rc" read ron_s7 153.7 ohm at ss_cold (row 100 ohm, schematic 86.4 ohm) and ron_s2 1002 ohm at ss_hot (row 1 kohm). The rows themselves judge the capacitance-only extraction, whose wires carry no resistance, so they could not see it. S7 now has 3 um OP/ON trunks with a Metal4 strap over them, 0.6 um tracks and via arrays, with the pins labelled on its own track; S2 has double Via1 and wide tracks, with VCMI labelled between its two switches. The rc copy then reads 93.7 ohm and 915.4 ohm.
+
+## Plate lanes coupled the two sides of scnet
+In the first drawing of hopra_scnet, adjacent bottom-plate lanes and tracks gave 13.2 fF from BP to FP and 11.2 fF from FP to FN (`signoff extract signoff/hopra_scnet.toml hopra_scnet`). Every plate lane now has a VSS lane on both sides and the tracks are reordered: 3.2 and 2.2 fF.
+
+## scnet_ron lost its operating point on the extracted block
+At tt the operating point of scnet_ron fell back to a transient one on the extracted hopra_scnet: the plates behind its open switches had no DC path. signoff/hopra_scnet.toml sets rshunt = 1e12 ohm, as hopra.toml does; ron_s7 stays 44.43 ohm at tt.
