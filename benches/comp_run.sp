@@ -1,5 +1,6 @@
 HOPRA test comparator: decision during a settling output, 200 MHz test clock, PD reset
 .options num_threads=1 method=gear reltol=1e-4
+.param rsrc=200 cpin=1p
 
 VDDA vdda 0 {vdd}
 VDDD vddd 0 {vddd}
@@ -41,18 +42,21 @@ CCMO vcmo 0 100p
 CTEST vtest 0 100p
 
 * OUTPUT PINS: -0.5 V HELD, THEN A +0.5 V STEP SETTLING WITH 8 NS IN THE PHI2 FROM 151 NS
+* 200 ohm into 1 pF for the decisions. The kick run holds -0.5 V through 1 kohm into
+* 2 pF, the amplifier as it drives OP/ON in PHI2: closed-loop output resistance
+* 1/(beta Gm), about 1/(0.28 x 3.5 mS), into the effective load of 1.8-2 pF.
 BVD vd 0 V = -0.5 + (time > 151n)*(1 - exp(-(min(time, 199.5n) - 151n)/8n))
 BVP vp_s 0 V = 0.57 + 0.5*v(vd)
 BVN vn_s 0 V = 0.57 - 0.5*v(vd)
-RSP vp_s voutp 200
-RSN vn_s voutn 200
-CLP voutp 0 1p
-CLN voutn 0 1p
+RSP vp_s voutp {rsrc}
+RSN vn_s voutn {rsrc}
+CLP voutp 0 {cpin}
+CLN voutn 0 {cpin}
 
 XCMP voutp voutn vtest vcmo p1 p1b p2 p2b ckc ckcb pdi cmp vdda vddd 0 hopra_comp
 CCMP cmp 0 10f
 
-.save v(cmp) v(voutp) v(voutn) v(vddd) v(vtest) v(vcmo) i(VDDA)
+.save v(cmp) v(voutp) v(voutn) v(vddd) v(vtest) v(vcmo) i(VDDA) i(VDDD)
 
 .control
 tran 0.2n 450n
@@ -81,9 +85,25 @@ echo "cmp_held_v = $&cmp_held"
 echo "cmp_after_pdi_v = $&cmp_pd"
 echo "cmp_delay_ns = $&cmp_delay_ns"
 echo "cmp_delay_cycles = $&cmp_delay_cycles"
-* active supply current of the comparator while it compares (one PHI2)
+* active supply currents of the comparator while it compares (one PHI2)
 meas tran qc INTEG i(VDDA) from=151n to=199n
+meas tran qcd INTEG i(VDDD) from=151n to=199n
 let comp_iact_ua = -qc/48e-9*1e6
+let comp_iact_vddd_ua = -qcd/48e-9*1e6
 echo "comp_iact_ua = $&comp_iact_ua"
+echo "comp_iact_vddd_ua = $&comp_iact_vddd_ua"
+
+* KICK ON THE DRIVEN PINS
+* Peak-to-peak differential over the first PHI2 once its plate step has settled
+* (about 5 tau after P2 at 51 ns), with a decision every 5 ns from 60.5 ns.
+alterparam rsrc = 1k
+alterparam cpin = 2p
+reset
+tran 0.05n 100n 0 50p
+let vdk = v(voutp) - v(voutn)
+meas tran kmax MAX vdk from=62n to=99n
+meas tran kmin MIN vdk from=62n to=99n
+let kick_mv = (kmax - kmin)*1e3
+echo "kick_mv = $&kick_mv"
 .endc
 .end

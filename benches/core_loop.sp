@@ -102,6 +102,9 @@ XD7NP voutp p2hb voutp 0 sg13_lv_nmos w=48.6u l=0.5u ng=20
 XD7PP voutp p2h voutp vdda sg13_lv_pmos w=97.2u l=0.2u ng=40
 XD7NN voutn p2hb voutn 0 sg13_lv_nmos w=48.6u l=0.5u ng=20
 XD7PN voutn p2h voutn vdda sg13_lv_pmos w=97.2u l=0.2u ng=40
+* neutralising capacitors, as in hopra_scnet
+XCNP voutp on cap_cmim w=4.2u l=3.4u
+XCNN voutn op cap_cmim w=4.2u l=3.4u
 
 * PIN LOADS, 1 PF PER SIDE
 XCL1P voutp 0 cap_cmim w=12.9u l=12.9u

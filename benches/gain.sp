@@ -66,7 +66,8 @@ CP1S p1s 0 10f
 .save x1.xp x1.xn x1.op x1.on x1.xcore.vcmctl
 
 .control
-tran 0.1n 1300n
+* Steps up to 1 ns: ngspice otherwise caps every step at the 0.1 ns print step, also in held phases.
+tran 0.1n 1300n 0 1n
 let vod = v(x1.op) - v(x1.on)
 let vxd = v(x1.xp) - v(x1.xn)
 let vcm = (v(x1.op) + v(x1.on))/2

@@ -30,7 +30,8 @@ XTB inp inn phi1 phi2 pd ten tclk pdseq swap voutp voutn cmp p1s vdda vddd hopra
 .save voutp voutn cmp vddd
 
 .control
-tran 0.1n 210n
+* Steps up to 1 ns: ngspice otherwise caps every step at the 0.1 ns print step, also in held phases.
+tran 0.1n 210n 0 1n
 let voutd = v(voutp) - v(voutn)
 let vhalf = 0.5*v(vddd)[0]
 let vzero = 1e9

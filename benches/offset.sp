@@ -28,7 +28,8 @@ XTB inp inn phi1 phi2 pd ten tclk pdseq swap voutp voutn cmp p1s vdda vddd hopra
 * in PHI2 the amplifier holds XP - XN at its own offset plus Vout/A
 * Read 48 ns into PHI2: on three seeds at tt the residue there was within 0.2 uV of
 * its value 108 ns into PHI2 (copy of this deck, core extracted, commit afc04e9).
-tran 0.1n 100n
+* Steps up to 1 ns: ngspice otherwise caps every step at the 0.1 ns print step, also in held phases.
+tran 0.1n 100n 0 1n
 meas tran vxp find v(xtb.x1.xp) at=99n
 meas tran vxn find v(xtb.x1.xn) at=99n
 let voutd = v(voutp) - v(voutn)

@@ -29,13 +29,14 @@ XTB inp inn phi1 phi2 pd ten tclk pdseq swap voutp voutn cmp p1s vdda vddd hopra
 * Average over two whole PHI periods (40 TCLK periods), at the corner's logic rail,
 * then with VDDD at its lowest (1.08 V) under the same VDDA. Each block's share is
 * printed by the designer deck pd_share.
-tran 0.1n 301n
+* Steps up to 1 ns: ngspice otherwise caps every step at the 0.1 ns print step, also in held phases.
+tran 0.1n 301n 0 1n
 meas tran qa integ vdda#branch from=101n to=301n
 let ipd_corner_na = -qa/200n*1e9
 set ipd_corner = "$&ipd_corner_na"
 alterparam vddd = 1.08
 reset
-tran 0.1n 301n
+tran 0.1n 301n 0 1n
 meas tran qb integ vdda#branch from=101n to=301n
 let ipd_low_na = -qb/200n*1e9
 let ipd_corner_na = $ipd_corner

@@ -26,7 +26,8 @@ XTB inp inn phi1 phi2 pd ten tclk pdseq swap voutp voutn cmp p1s vdda vddd hopra
 .save voutp voutn vdda vddd vdda#branch vddd#branch
 
 .control
-tran 0.1n 801n
+* Steps up to 1 ns: ngspice otherwise caps every step at the 0.1 ns print step, also in held phases.
+tran 0.1n 801n 0 1n
 let pa = -v(vdda)*vdda#branch
 let pd = -v(vddd)*vddd#branch
 * whole periods only: four of them, two input cycles, after 400 ns of start-up

@@ -38,7 +38,8 @@ XTB inp inn phi1 phi2 pd ten tclk pdseq swap voutp voutn cmp p1s vdda vddd hopra
 .save inp inn voutp voutn vdda xtb.vcmo xtb.x1.p2h
 
 .control
-tran 0.1n 1460n
+* Steps up to 1 ns: ngspice otherwise caps every step at the 0.1 ns print step, also in held phases.
+tran 0.1n 1460n 0 1n
 let vind = v(inp) - v(inn)
 let voutd = v(voutp) - v(voutn)
 let vhalf = 0.5*v(vdda)[0]

@@ -65,7 +65,8 @@ shell iverilog -g2012 -Ptestmode_seq.PD_CYCLES=$&pd_cycles -o testmode_seq.vvp $
 * signoff wrote for commit 27553fa, without this line).
 set xtrtol = 7
 stop when v(done) > 0.6
-tran 0.1n 3u
+* Steps up to 1 ns: ngspice otherwise caps every step at the 0.1 ns print step, also in held phases.
+tran 0.1n 3u 0 1n
 let vhalf = v(vddd)[0]/2
 if v(done)[length(time) - 1] lt vhalf
   echo "testmode: DONE never rose"

@@ -45,7 +45,8 @@ while index le $noffset
   let trel = 100e-9 + $offset
   alterparam trel = $&trel
   reset
-  tran 0.1n 700n
+  * Steps up to 1 ns: ngspice otherwise caps every step at the 0.1 ns print step, also in held phases.
+  tran 0.1n 700n 0 1n
 
   * PHI2 ends just before S7 opens; the last one is the settled value
   let vod = v(voutp) - v(voutn)
