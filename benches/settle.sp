@@ -34,8 +34,7 @@ XTB inp inn phi1 phi2 pd ten tclk pdseq swap voutp voutn cmp p1s vdda vddd hopra
 .save voutp voutn xtb.phi2 vdda
 
 .control
-* Steps up to 0.5 ns: ngspice otherwise caps every step at the 0.05 ns print step, also in held phases.
-tran 0.05n 705n 0 0.5n
+tran 0.05n 705n
 let vd = v(voutp) - v(voutn)
 let cm = (v(voutp) + v(voutn))/2
 let failed = 0

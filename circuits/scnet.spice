@@ -69,6 +69,15 @@ XMS7PP OP P2HB VOUTP VDDA sg13_lv_pmos w=180u l=0.2u ng=40
 XMS7NN ON P2H VOUTN VSS sg13_lv_nmos w=90u l=0.5u ng=20
 XMS7PN ON P2HB VOUTN VDDA sg13_lv_pmos w=180u l=0.2u ng=40
 
+* S7 NEUTRALISATION
+* S7's finger stripes couple each output to its own pin by 22.7 fF (extracted), and
+* S6 collapses OP and ON in PHI1 while the pins hold. The same coupling from the
+* opposite output cancels that step, since ON moves against OP. The MIM moves by
+* 10 % over the corners and the stripes do not, so about 2 fF of either sign is left.
+* This schematic has no stripes: only the extracted block is balanced.
+XCNP VOUTP ON cap_cmim w=4.2u l=3.4u                        ; 22.0 fF, 22.8 fF with its wiring
+XCNN VOUTN OP cap_cmim w=4.2u l=3.4u
+
 * S7 CHARGE DUMMIES
 * The dummy gates sit on the P2H and P2HB lines themselves. Fed through 1.1 kohm of
 * rppd they formed 0.3 ns late, and the pins stayed more than 1 mV from their held

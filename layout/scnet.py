@@ -112,6 +112,12 @@ ROWS = 5
 LANE_PITCH = 1.0
 GAP_CENTRE = 0.8     # between the two PMOS halves of the n-well
 
+# S7's neutralising MIMs (circuits/scnet.spice), width and height in um
+NEUTRAL = (4.2, 3.4)
+
+# Length of XN's VSS shield lines above the XP join, in um
+XN_SHIELD_TOP = 11.2
+
 # The hold switch's path is wide metal all the way: its schematic 86 ohm at ss_cold
 # leaves only 14 ohm of the 100 ohm budget for wiring. S2 (899 ohm at ss_hot against
 # 1 kohm) leaves 100 ohm, which single vias and a 0.2 um VCMI track used up.
@@ -137,8 +143,9 @@ def main():
     for device in S2_DEVICES:
         keys[device.key] = (device.pcell, {"w": device.w, "l": device.l, "ng": device.ng})
     keys["cmim"] = ("cmim", {"w": f"{UNIT}u", "l": f"{UNIT}u"})
+    keys["cmim_neutral"] = ("cmim", {"w": f"{NEUTRAL[0]}u", "l": f"{NEUTRAL[1]}u"})
     gds = canvas.pcells(keys)
-    shapes = {key: Shape(cell) for key, cell in gds.items() if key != "cmim"}
+    shapes = {key: Shape(cell) for key, cell in gds.items() if not key.startswith("cmim")}
 
     vias = {}                       # (net, y) -> [x] of via1 on device stripes and gates
     trunks = {}                     # net -> [x] of metal3 trunks
@@ -462,6 +469,34 @@ def main():
         canvas.via_array(3, x - 1.5, 0.0, x + 1.5, 3.0)
         canvas.via_array(3, x - 1.5, top - 0.9, x + 1.5, top + 0.3)
 
+    # NEUTRALISING CAPACITORS
+    # One MIM over the inner end of each PMOS half of S7, bottom plate on the opposite
+    # output, top plate on the held pin through a TopMetal1 strip and a pad on the pin's
+    # metal3 trunk. The two bottom-plate routes cross the centre on metal4 at two heights
+    # and drop onto the output's own track just inside the PMOS half across the gap.
+    s7 = rows[0]
+    s7_base = s7["cleft"].base
+    inner_end = placement("cright", s7["cright"])[1] - s7["cright"].width / 2
+    for sign, pin, other, route_y in ((-1, "VOUTP", "ON", s7_base + 1.2), (1, "VOUTN", "OP", s7_base + 2.2)):
+        pad_x = trunks[pin][0]
+        outer_edge = abs(pad_x) - 1.5
+        mim_x = outer_edge - NEUTRAL[0] if sign > 0 else -outer_edge
+        canvas.place(gds["cmim_neutral"], mim_x, s7_base + 0.3)
+        pin_y = s7_base + s7["cleft"].tracks[pin] - 0.3
+        canvas.rect(TM1, pad_x + sign * 0.85, pin_y - 0.85, mim_x + NEUTRAL[0] / 2, pin_y + 0.85)
+        canvas.square(TV1, pad_x, pin_y, 0.42)
+        canvas.square(M5, pad_x, pin_y, 0.8)
+        canvas.stack(pad_x, pin_y, 3, 5)
+        plate_x = mim_x + NEUTRAL[0] / 2 - sign * (NEUTRAL[0] / 2 - 0.3)
+        tap_x = -sign * (inner_end + 0.6)
+        tap_y = s7_base + s7["cleft"].tracks[other]
+        canvas.rect(M4, min(plate_x, tap_x) - 0.2, route_y - 0.2, max(plate_x, tap_x) + 0.2, route_y + 0.2)
+        canvas.square(VIA4, plate_x, route_y, 0.19)
+        canvas.rect(M3, tap_x - 0.2, tap_y - 0.2, tap_x + 0.2, route_y + 0.2)
+        canvas.square(VIA2, tap_x, tap_y, 0.19)
+        canvas.square(VIA3, tap_x, route_y, 0.19)
+        canvas.square(M4, tap_x, route_y, 0.4)
+
     # SUPPLY STRAPS
     # Metal2 on every horizontal tap band, metal3 spines on the side bands, metal4
     # bars with the ports at the top. The p-regions' spines run on down over the
@@ -505,6 +540,15 @@ def main():
     canvas.rect(M4, gap_centre[1] - 0.2, join_y - 0.2, gap_centre[3] + 0.2, join_y + 0.2)
     for x in (gap_centre[1], gap_centre[3]):
         canvas.square(VIA3, x, join_y, 0.19)
+
+    # XN's trunk between two VSS lines on metal3, tied to both bands of the S2 strip.
+    # XP carries its second exit and this join, so the lines stop XN_SHIELD_TOP above
+    # the join, where XN's extracted capacitance equals XP's.
+    for side in (-1, 1):
+        x = xn_exit + side * (TRUNK_HALF["XN"] + 0.5)
+        canvas.rect(M3, x - 0.2, BAND / 2 - 0.4, x + 0.2, join_y + XN_SHIELD_TOP)
+        canvas.square(VIA2, x, BAND / 2, 0.19)
+        canvas.square(VIA2, x, strip_top - BAND / 2, 0.19)
     reaching = [x for n, x, low in spines if n == "VSS" and low == 0.0 and abs(x) < block_half]
 
     # the ring: metal4 from the VSS spine that runs down each side to the dummy column's bridges

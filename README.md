@@ -112,4 +112,5 @@ CI's wall time (design review R12) is printed by .ci/run at its end as 'ci: make
 | flow/ | the sequencer's run of the kit's stock OpenROAD flow (run.sh) and the parser of its reports |
 | tests/faults/ | planted bugs, each a patch that signoff applies to a copy |
 | tests/cases/ | inputs that the project's tests write for its measurement code |
-| docs/ | review.md (the design review and the run that shows each finding), failures.md, the recorded sweeps (crossings.md, bias_release.md, wake_sweep.md) with their generators, plots |
+| doc/ | design_review.rst, the review table: each finding of the design reviews with its severity, fix and run |
+| docs/ | datasheet.md, failures.md, the recorded sweeps (crossings.md, bias_release.md, wake_sweep.md) with their generators, plots |

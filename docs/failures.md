@@ -182,3 +182,6 @@ In the first drawing of hopra_scnet, adjacent bottom-plate lanes and tracks gave
 
 ## scnet_ron lost its operating point on the extracted block
 At tt the operating point of scnet_ron fell back to a transient one on the extracted hopra_scnet: the plates behind its open switches had no DC path. signoff/hopra_scnet.toml sets rshunt = 1e12 ohm, as hopra.toml does; ron_s7 stays 44.43 ohm at tt.
+
+## The hold switch's own stripes coupled the outputs onto the held pins
+Once scnet was drawn, its extraction held 22.7 fF from OP to VOUTP and from ON to VOUTN, 21.7 fF of it between the source and drain Metal1 stripes of S7's fingers. In PHI1 S6 collapses OP and ON while the pins hold, so about 2 % of each output's move reached its pin. hold read 7.8, 7.6, 5.1 and 8.1 mV at tt, ss_hot, ss_cold and ff_hot (1.9, 1.0, 2.6 and 4.0 mV with scnet as a schematic), and the pins needed 4.0 to 8.0 ns after S7 opened to stay within 1 mV (stage, core and scnet extracted). Each pin now has a 4.2 x 3.4 um cap_cmim from the opposite output (XCNP, XCNN) over the inner ends of S7's PMOS halves; with its wiring it gives 22.8 fF against the stripes' 22.75 fF, so the collapse leaves no differential charge on the pins. hold reads 1.39, 0.55, 2.37 and 2.42 mV and open_valid_ns 0.45, 3.93, 0.66 and 3.79 ns (`signoff sim signoff/hopra.toml stage --corner tt,ss_hot,ss_cold,ff_hot`, core and scnet extracted). The hot corners keep a tail, because OP and ON now reach each pin together through 45 fF, so their common-mode move as S6 closes arrives at about 4 %. A copy with the capacitor sized for ff_hot read 3.74 ns, so the capacitor's corner spread does not set it. In PHI2 loop at tt reads 76.16 deg and 40.95 MHz (was 75.85 deg and 42.02 MHz) and pm_core at tt 75.64 deg (was 75.35). The same extraction gave XP 5.6 fF more than XN to VSS, from XP's second exit; two VSS lines on Metal3 beside XN's trunk bring XN to 34.66 fF against XP's 34.62 fF.
