@@ -2,7 +2,9 @@ HOPRA amplifier input-referred offset, one mismatch sample
 .include $ROOT/benches/hopra_tb.inc
 .include $ROOT/circuits/core.spice
 .include $ROOT/circuits/hopra.spice
-.options num_threads=1 reltol=1e-6
+* reltol 1e-5: on three seeds at tt the residue read within 0.1 uV of its value at
+* 1e-6, in two thirds of the time (core and scnet extracted, commit 8477bd3).
+.options num_threads=1 reltol=1e-5
 
 VDDA vdda 0 {vdd}
 VDDD vddd 0 {vddd}

@@ -33,6 +33,9 @@ XTB inp inn phi1 phi2 pd ten tclk pdseq swap voutp voutn cmp p1s vdda vddd hopra
 * captures that PHI1; 1 ns earlier it misses it and runs to the end of the next. Wake
 * falls linearly with the offset everywhere else, and the sweep read it at least
 * 50 ns lower after the other three PHI edges.
+* The offsets count from 0, where PHI1 rises at 1 ns. A copy that released 100 ns
+* later, as the sweep does, read the same PHI2 ends within 1 uV at ss_hot (core and
+* scnet extracted, commit 8477bd3), and took a quarter longer.
 * Each tran opens a new plot, so what outlives a run is kept in variables.
 set offsets = ( 98.9e-9 99.9e-9 )
 set noffset = 2
@@ -42,18 +45,18 @@ let nsample = 6
 let index = 1
 while index le $noffset
   set offset = $offsets[$&index]
-  let trel = 100e-9 + $offset
+  let trel = $offset
   alterparam trel = $&trel
   reset
   * Steps up to 1 ns: ngspice otherwise caps every step at the 0.1 ns print step, also in held phases.
-  tran 0.1n 700n 0 1n
+  tran 0.1n 600n 0 1n
 
   * PHI2 ends just before S7 opens; the last one is the settled value
   let vod = v(voutp) - v(voutn)
   let samples = vector(nsample)
   let k = 0
   while k lt nsample
-    let tk = 199.4e-9 + k*100e-9
+    let tk = 99.4e-9 + k*100e-9
     meas tran vk find vod at=$&tk
     let samples[k] = vk
     echo "  PHI2 end at $&tk s: $&vk V"
@@ -77,7 +80,7 @@ while index le $noffset
     end
     let k = k + 1
   end
-  let wake = 199.4e-9 + (last_out + 1)*100e-9 - trel
+  let wake = 99.4e-9 + (last_out + 1)*100e-9 - trel
   let wake_point_ns = wake*1e9
   echo "release offset $offset s: wake $&wake_point_ns ns, settled $&settled V"
   if wake gt $worst
