@@ -68,7 +68,9 @@ BON 0 x1.on I = u(time-200n)*u(330n-time)*3u*(sin(2*pi*50e6*(time-200n)) + sin(2
 .save x1.op x1.on x1.xcore.vcmctl
 
 .control
-tran 25p 460n
+* 0.1 ns, 50 points in a period of the highest tone: at ss_cold cm_pm read 76.829 deg
+* against 76.829 deg at 25 ps, in 40 % of the time (core and scnet extracted, commit 8477bd3).
+tran 0.1n 460n
 linearize v(x1.op) v(x1.on) v(x1.xcore.vcmctl)
 let t = time
 let vcm = (v(x1.op) + v(x1.on))/2

@@ -76,7 +76,10 @@ BG4 0 x1.xcore.xamp_g4 I = u(time-200n)*u(330n-time)*0.5u*(sin(2*pi*20e6*(time-2
 .save x1.xp x1.xn x1.op x1.on x1.xcore.vcmctl x1.xcore.xamp_g3
 
 .control
-tran 25p 460n
+* 50 ps: at ss_cold pm read the same to 0.001 deg as at 25 ps and fp3_ratio 3.487
+* against 3.547, low by the coarser sampling of the mirror tones, in two thirds of the
+* time (core and scnet extracted, commit 8477bd3).
+tran 50p 460n
 linearize v(x1.xp) v(x1.xn) v(x1.op) v(x1.on) v(x1.xcore.xamp_g3) v(x1.xcore.vcmctl)
 let t = time
 let vod = v(x1.op) - v(x1.on)
