@@ -8,11 +8,13 @@ VDDA vdda 0 {vdd}
 VDDD vddd 0 {vddd}
 
 * CLOCKS, PHI1 RISES AT 11 NS + K 100 NS
-* The 200 MHz test clock starts in the PHI1 before the full-scale sample: the
-* comparator decides only in P2, and the zero-input PHI2 needs no decision.
+* The 200 MHz test clock starts 24 ns into the full-scale PHI2, so the comparator
+* decides five times on a settled output, and the zero-input PHI2 needs no decision.
+* Started in the PHI1 before, it read the same figures on two seeds at tt at half as
+* much again of CPU time (core and scnet extracted, commit 821039a).
 VPHI1 phi1 0 PULSE(0 {vdd} 11n 0.2n 0.2n 48.3n 100n)
 VPHI2 phi2 0 PULSE(0 {vdd} 61n 0.2n 0.2n 48.3n 100n)
-VTCLK tclk 0 PULSE(0 {vddd} 150.3n 0.2n 0.2n 2.3n 5n)
+VTCLK tclk 0 PULSE(0 {vddd} 185.3n 0.2n 0.2n 2.3n 5n)
 
 * PD FROM THE DC STATE, RELEASED WHILE PHI1 IS LOW
 * PRE then ends with the PHI1 at 11-59.5 ns, and the first PHI2 amplifies.
