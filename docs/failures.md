@@ -185,3 +185,6 @@ At tt the operating point of scnet_ron fell back to a transient one on the extra
 
 ## The hold switch's own stripes coupled the outputs onto the held pins
 Once scnet was drawn, its extraction held 22.7 fF from OP to VOUTP and from ON to VOUTN, 21.7 fF of it between the source and drain Metal1 stripes of S7's fingers. In PHI1 S6 collapses OP and ON while the pins hold, so about 2 % of each output's move reached its pin. hold read 7.8, 7.6, 5.1 and 8.1 mV at tt, ss_hot, ss_cold and ff_hot (1.9, 1.0, 2.6 and 4.0 mV with scnet as a schematic), and the pins needed 4.0 to 8.0 ns after S7 opened to stay within 1 mV (stage, core and scnet extracted). Each pin now has a 4.2 x 3.4 um cap_cmim from the opposite output (XCNP, XCNN) over the inner ends of S7's PMOS halves; with its wiring it gives 22.8 fF against the stripes' 22.75 fF, so the collapse leaves no differential charge on the pins. hold reads 1.39, 0.55, 2.37 and 2.42 mV and open_valid_ns 0.45, 3.93, 0.66 and 3.79 ns (`signoff sim signoff/hopra.toml stage --corner tt,ss_hot,ss_cold,ff_hot`, core and scnet extracted). The hot corners keep a tail, because OP and ON now reach each pin together through 45 fF, so their common-mode move as S6 closes arrives at about 4 %. A copy with the capacitor sized for ff_hot read 3.74 ns, so the capacitor's corner spread does not set it. In PHI2 loop at tt reads 76.16 deg and 40.95 MHz (was 75.85 deg and 42.02 MHz) and pm_core at tt 75.64 deg (was 75.35). The same extraction gave XP 5.6 fF more than XN to VSS, from XP's second exit; two VSS lines on Metal3 beside XN's trunk bring XN to 34.66 fF against XP's 34.62 fF.
+
+## Comparator kickback in test mode, attempt 1
+With TCLK running, each StrongARM decision stepped the tail node S by about 0.5 V under the 16u x 1u pair, whose gates are as large as the top plates. Far from the threshold one pair device is on and the other nearly off, so the two gates took unequal kicks, which CA and CC passed to OP/ON: 7.8 mV peak to peak differential at a held -0.5 V driven through 1 kohm into 2 pF, the amplifier's closed-loop output resistance and load in PHI2 (comp_run, kick_mv, tt, schematic; 7.19 to 7.79 mV over the four corners). Switches between CA/CC and the pair's gates that open as the tail turns on and close after the reset left 1.8 to 1.9 mV on the schematic; grounding S in reset left 0.5 mV but raised the threshold spread from 3.8 to 4.3 mV sigma (60 seeds). The drawn comparator with the switches matched LVS, but its extraction read 6.0 mV at tt, made no decision in comp_th's staircase at ss_hot and ss_cold within the 2.5 ns clock pulse, and delayed CMP from 1.3 to 7.7 ns after the crossing, which moves the test-mode count by about 1.3 cycles. The comparator in circuits/comp.spice is the one without switches, and the kick stands in signoff/pending. Over 60 seeds the comparator reads 3.77 mV sigma against the row's 3.8 mV, where the row's 20 seeds read 3.51 mV, so that margin is thinner than the row shows.
