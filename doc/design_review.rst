@@ -293,3 +293,57 @@ The drawn macro
      - Open: the top-level estimates move into a wrapper when the macro is drawn; the drawn leaves'
        own estimates are gone from their schematics.
      - To come: LVS of hopra in signoff/hopra_macro.toml.
+   * - M5
+     - Two leaves that both name a subcell ``cmim`` merge into one size in the macro, and scripts sharing
+       one scratch file race in a parallel build.
+     - medium
+     - layout/common.py names every subcell NAME_KEY after its leaf, draws each leaf's PCells in a scratch
+       folder of its own, and refuses two subcells of one name when it writes a leaf.
+     - ``make -j layout`` (every leaf side by side); the leaves' GDS files share no cell name.
+
+Review of the signed-off macro
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 7 30 26
+
+   * - Tag
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - D8
+     - The gain of two is now set by drawn capacitors, so it moves with their layout and mismatch.
+     - medium
+     - Cs and Cf sit in one common-centroid array with a dummy ring; XP/XN carry equal parasitics.
+     - GAIN_ROW
+   * - D9
+     - Two answers for one loop: core_loop read 66.9 MHz and 65.9 deg at tt against the loop bench's
+       43.9 MHz and 75.3 deg, because it loaded OP/ON with 1 pF alone.
+     - medium
+     - core_loop carries the stage's load as devices (S7 with its dummies and the pins behind it, the
+       comparator's front end, S1 and S3). S7 costs 20 MHz of crossover at tt and adds 6.6 deg.
+     - core_loop 43.98 MHz and 75.35 deg against loop 44.01 MHz and 75.45 deg at tt, within 0.7 deg at
+       every corner (commit 0ea3e3e, extracted core); pm_core in CI.
+   * - D10
+     - KICK_ROW
+   * - D11
+     - The review table had no severity column and cells of a paragraph each.
+     - low
+     - This table replaces docs/review.md; the longer evidence is in docs/failures.md and in the runs.
+     - This file.
+   * - D12
+     - The drawn S7 couples each output onto its own held pin by 22.7 fF through its source and drain
+       stripes, so PHI1's collapse of OP/ON moved the held output by up to 8.1 mV.
+     - high
+     - A cap_cmim from the opposite output onto each pin (XCNP, XCNN) cancels the differential step; the
+       common-mode share leaves the pins about 3.9 ns to settle within 1 mV at the hot corners (pending).
+     - stage bench at the four corners: hold and open_valid_ns (CI); signoff/pending scnet_pin_cm_coupling.
+   * - D13
+     - The ron rows judge a capacitance-only extraction, so wire resistance in series with S7 and S2 is
+       not seen.
+     - medium
+     - S7 and S2 take wide tracks and via arrays; a copy with parasitics = "rc" reads ron_s7 93.7 ohm and
+       ron_s2 915 ohm. Left out of the rows (signoff/pending, scnet_wire_resistance).
+     - scnet_ron on an rc copy of signoff/hopra_scnet.toml.
