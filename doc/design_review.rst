@@ -4,8 +4,8 @@ Design review
 Each finding of the design reviews is one row: the case that fails, its severity, the fix or the reason
 for none, and the test or run that covers it. Severity is high where a binding row or the stage's
 function would fail, medium where an own row, the test mode's result or a margin would, and low for
-CI time, documentation and tools. Figures marked CI come from the CI run of commit c8c170d (``.ci/run``
-on a clean clone, drawn core extracted, the other blocks schematic) unless the row names another run.
+CI time, documentation and tools. Figures marked CI come from the CI run of commit b1b3c70 (``.ci/run``
+on a clean clone, drawn core and scnet extracted, the other blocks schematic) unless the row names another run.
 Longer evidence is in docs/failures.md and in the runs named.
 
 Tags: R, the first review of the plan; P, the second review (its cases 1 to 6); C, the round that closed
@@ -30,12 +30,12 @@ First review of the plan
      - high
      - VCMCTL belongs to the CMFB; PRE holds the sampling configuration to the end of the first
        complete PHI1 and presets from live lines.
-     - wake bench (199.5-200.5 ns at the four corners, CI); function_cm row (13.5 mV worst, CI).
+     - wake bench (199.5-200.5 ns at the four corners, CI); function_cm row (13.2 mV worst, CI).
    * - R2
      - PD current: parked PMOS lines fight live NMOS sinks (30-500 uA).
      - high
      - Each PMOS branch is cut at its sink before it is parked at VDDA.
-     - pd bench (149.3 nA at ff_hot, CI); bias_wake (24.8 ns worst, CI; ``make bias-release``,
+     - pd bench (148.4 nA at ff_hot, CI); bias_wake (24.8 ns worst, CI; ``make bias-release``,
        docs/bias_release.md).
    * - R3
      - PD current: clocks running in PD toggle the first VDDA stage.
@@ -56,12 +56,12 @@ First review of the plan
      - Test mode: an asynchronous PD release spreads one part's count over a PHI period.
      - medium
      - The sequencer releases PD_SEQ a fixed number of cycles after a synchronised P1S edge.
-     - testmode bench (count_match 0.273 cycles, CI); ``make testmode-sweep`` (docs/testmode_sweep.md).
+     - testmode bench (count_match 0.082 cycles, CI); ``make testmode-sweep`` (docs/testmode_sweep.md).
    * - R7
      - mirror_pole against offset: a long mirror puts its pole near the GBW.
      - high
      - Mirrors at L = 0.4 um with the gate node under 0.1 pF; the input halves take more gm/ID.
-     - loop bench (mirror_pole 3.31 x at ss_cold, CI); offset (1.51 mV sigma, CI).
+     - loop bench (mirror_pole 3.51 x at ss_cold, CI); offset (1.51 mV sigma, CI).
    * - R8
      - pm and function at ss_cold: minimum-L transmission gates near mid-rail reach 10 kohm.
      - high
@@ -71,12 +71,12 @@ First review of the plan
      - settle: shorting the pins in PHI1 halves the step the amplifier drives.
      - high
      - S6 shorts OP/ON only; S7 joins the pins in PHI2.
-     - settle bench prints the step at the pins (settle 25.4 ns worst, CI).
+     - settle bench prints the step at the pins (settle 27.9 ns worst, CI).
    * - R10
      - settle at ss_hot: unequal slew dips the output CM below the stack's floor.
      - high
      - M9/M10 at L <= 0.5 um; Cc sized against their gates; dip and recovery printed.
-     - settle bench (dip and recovery); cm_pm row (75.8 deg worst, CI).
+     - settle bench (dip and recovery); cm_pm row (76.6 deg worst, CI).
    * - R11
      - gain, pm, cm_pm, mirror_pole: no DC path in PHI2, so .op and .ac are meaningless.
      - high
@@ -87,7 +87,7 @@ First review of the plan
      - low
      - The wake bench keeps the release offsets that the full sweep finds worst; faults aim at short
        benches.
-     - CI wall time printed by .ci/run (1606 s for ``make test``, CI); ``make wake-sweep``.
+     - CI wall and CPU time printed by .ci/run (2020 s and 205 CPU minutes for ``make test``, CI; signoff/pending); ``make wake-sweep``.
    * - R13
      - Test mode: the pins keep the precheck's sample through PD, so the count would read 0.
      - medium
@@ -111,14 +111,14 @@ Second review of the plan
        good parts fail the precheck.
      - high
      - The comparator subtracts VTEST - VCMO on cap_cmim capacitors and decides with one pair in PHI2.
-     - comp_threshold (comp_th, signoff/hopra_comp.toml, on the extracted comparator).
+     - comp_threshold on comp_th (2.75 mV worst, CI, schematic comparator).
    * - P2
      - A CMP = 1 left by the last test survives PD, so a stage that never woke could pass.
      - high
      - PDI clears the CMP latch; the sequencer counts only after CMP has been seen low; PD_SEQ alone sets
        PDI in test mode.
-     - comp_pd_reset with the fault comp_latch_reset_unwired (signoff/hopra_comp.toml); logic bench with
-       the fault seq_count_without_cmp_low (CI).
+     - comp_pd_reset with the fault comp_latch_reset_unwired; logic bench with the fault
+       seq_count_without_cmp_low (CI).
    * - P3
      - PD current with VDDD below VDDA: the first VDDA gate that takes PD is half on.
      - high
@@ -129,12 +129,12 @@ Second review of the plan
      - high
      - S7 opens first, P2HB is aligned with P2H, S7 has dummies, and the comparator reads OP/ON inside
        S7.
-     - stage bench, own row hold (4.0 mV worst, CI).
+     - stage bench, own row hold (2.85 mV worst, CI).
    * - P5
      - R8's switch budgets leave about 9 mV of the previous sample after a full-scale reversal.
      - high
      - S2 <= 1 kohm and S4 <= 2 kohm at ss_cold; the stage bench alternates -0.25 and +0.25 V.
-     - ron_s2, ron_s4 (signoff/hopra_scnet.toml); stage bench (function 3.1 mV worst, CI).
+     - ron_s2, ron_s4 (signoff/hopra_scnet.toml); stage bench (function 3.22 mV worst, CI).
    * - P6
      - The precheck may read CMP in the dip at the start of PHI2 and reject a good part.
      - medium
@@ -171,7 +171,7 @@ Corners, mismatch and the drawn core
      - medium
      - Comparator pair 16u x 1u; mirror units 14u x 0.4u; limits derived from a 3-sigma share of the
        margin.
-     - comp_mismatch (3.51 mV sigma, CI), test_offset (5.21 mV sigma), test_fires (20 of 20, CI).
+     - comp_mismatch (3.51 mV sigma, CI), test_offset (5.20 mV sigma), test_fires (20 of 20, CI).
    * - C4
      - The held pins jump by about 0.1 V for about 1.5 ns as S7 opens, and no row read it.
      - low
@@ -187,7 +187,7 @@ Corners, mismatch and the drawn core
      - No DRC, LVS or extracted simulation of the core.
      - high
      - signoff/hopra_core.toml with row pm_core; the core takes its layout key in signoff/hopra.toml.
-     - pm_core (63.8 deg worst, CI); every whole-circuit row on the extracted core (CI).
+     - pm_core (74.8 deg worst, CI, with core_loop under the stage's load, D9); every whole-circuit row on the extracted core (CI).
    * - C7
      - The specification asks for LU.b and the wide-line spacing to be measured by an own script.
      - low
@@ -225,7 +225,7 @@ Model, sequencer and test mode
      - count_match: the count's quantisation spans a whole TCLK cycle plus a fixed offset.
      - high
      - Release on the falling TCLK edge, count on the rising one, CMP_LATENCY = 3 subtracted.
-     - count_match 0.273 and count_match_phase 0.581 cycles (CI); docs/testmode_sweep.md.
+     - count_match 0.082 and count_match_phase 0.381 cycles (CI); docs/testmode_sweep.md.
    * - T2
      - The test margin is shared by the stage's and the comparator's offsets.
      - medium
@@ -240,7 +240,7 @@ Model, sequencer and test mode
      - A one-pole model settles about 20 % slow at 76 deg of phase margin.
      - high
      - Two loop poles from crossover and phase margin, and a tanh slew hand-over.
-     - model_agreement (4.57 % worst, CI).
+     - model_agreement (1.47 % worst, CI).
    * - T5
      - The test mode and the model bench push CI past its 30 minutes.
      - low
@@ -299,7 +299,8 @@ The drawn macro
      - medium
      - layout/common.py names every subcell NAME_KEY after its leaf, draws each leaf's PCells in a scratch
        folder of its own, and refuses two subcells of one name when it writes a leaf.
-     - ``make -j layout`` (every leaf side by side); the leaves' GDS files share no cell name.
+     - ``make -j 2 layout`` from an empty build/layout: both leaves built side by side in 3 s; the core's 20
+       and scnet's 13 cells all carry their leaf's prefix, and none is shared (commit b1b3c70).
 
 Review of the signed-off macro
 ------------------------------
@@ -317,7 +318,10 @@ Review of the signed-off macro
      - The gain of two is now set by drawn capacitors, so it moves with their layout and mismatch.
      - medium
      - Cs and Cf sit in one common-centroid array with a dummy ring; XP/XN carry equal parasitics.
-     - GAIN_ROW
+     - The stage bench prints the closed-loop gain and INL over its counted samples, margin_mm the gain
+       of each seed; schematic at tt: gain 1.9834, INL 0.023 mV, sigma 0.00072 over 20 seeds (every
+       block schematic, commit afc04e9); extracted core and scnet (CI): gain 1.9908 at tt, 1.9874 to 1.9931 over the corners, INL
+       0.027 mV at tt and 0.128 mV at worst, sigma 0.00089 over 20 seeds.
    * - D9
      - Two answers for one loop: core_loop read 66.9 MHz and 65.9 deg at tt against the loop bench's
        43.9 MHz and 75.3 deg, because it loaded OP/ON with 1 pF alone.
@@ -325,9 +329,15 @@ Review of the signed-off macro
      - core_loop carries the stage's load as devices (S7 with its dummies and the pins behind it, the
        comparator's front end, S1 and S3). S7 costs 20 MHz of crossover at tt and adds 6.6 deg.
      - core_loop 43.98 MHz and 75.35 deg against loop 44.01 MHz and 75.45 deg at tt, within 0.7 deg at
-       every corner (commit 0ea3e3e, extracted core); pm_core in CI.
+       every corner (commit 0ea3e3e, extracted core); pm_core 74.8 to 76.6 deg (CI).
    * - D10
-     - KICK_ROW
+     - In test mode each decision far from the threshold kicks OP/ON through CA and CC, so the output
+       held through PHI1 depends on where the last decision fell.
+     - medium
+     - Open. Switches isolating the pair from CA/CC cut the kick to 1.8 mV on the schematic but lost the
+       decision at ss_hot and ss_cold once drawn (docs/failures.md, attempt 1).
+     - comp_run prints kick_mv: 7.19 to 7.79 mV at the four corners (schematic, commit be48bb3);
+       signoff/pending comp_kickback.
    * - D11
      - The review table had no severity column and cells of a paragraph each.
      - low

@@ -72,29 +72,37 @@ DONE     ____________________________________________________________________/~~
 COUNT                                                        |<-------->|
 ```
 
+While the comparator decides (TEST_EN high, TCLK running, PHI2), each decision far from the threshold kicks OP/ON, and through the hold switch the pins, by 7.2 to 7.8 mV peak to peak differential at a held -0.5 V output (comp_run, kick_mv, the amplifier represented by 1 kohm into 2 pF, schematic comparator, four corners). The output held through the next PHI1 can then differ by that much with the phase of the last decision. The count and the precheck read CMP, not the held output, and with TEST_EN low the comparator makes no decision, so normal operation is not affected. Reducing this kick is open (signoff/pending, comp_kickback).
+
 The count is a proxy for the wake-up time. It counts test-clock cycles from the sequencer's own release of power-down until the comparator finds the output past 95 % of its final value, less the comparator's fixed latency. It does not measure the 0.1 % settling that the wake-up row is specified at.
 
 ## Figures
 
-The table below gives every row of the specification and the project's own rows at each corner, from the CI run of commit c8c170d (`.ci/run` with an empty HOME on a clean clone, 2026-12-26). Whole-circuit rows simulate the drawn core's extracted netlist (capacitance only) with the other blocks as schematics. The block benches (comp_th, comp_run, comp_mm, scnet_ron, bias_wake) simulate their own block's schematic alone, although the Netlist column gives the configuration's netlists. model_agreement compares the real-number model with the transistors at the same corner. The sequencer's rows are RTL in Icarus and its routed netlist.
+The table below gives every row of the specification and the project's own rows at each corner, from the CI run of commit b1b3c70 (`.ci/run` with an empty HOME on a clean clone, 2026-12-26). Whole-circuit rows simulate the extracted netlists (capacitance only) of the drawn core and scnet, with bias, clkgen and the comparator as schematics. The block benches comp_th, comp_run, comp_mm and bias_wake simulate their own block's schematic alone, although the Netlist column gives the configuration's netlists; scnet_ron simulates the extracted scnet alone. model_agreement compares the real-number model with the transistors at the same corner. The sequencer's rows are RTL in Icarus and its routed netlist.
 
 Further figures, each from the same run unless another is named:
 
 | Figure | Value | Where it comes from |
 |---|---|---|
-| Active power, clocked, test mode idle | 0.618 mW at tt | row active_power |
-| Power-down current from VDDA, comparator included | 149 nA at ff_hot, 1.26 V, 85 C | row pd_current, the larger of the two VDDD levels |
+| Closed-loop gain | 1.9908 at tt; 1.9874 to 1.9931 over the four corners | stage bench, gain: least-squares slope over its eight counted samples from -0.25 to +0.25 V |
+| Integral nonlinearity | 0.027 mV at tt, at most 0.128 mV (ss_hot), at the output | stage bench, inl_mv: largest distance of a sample from that line |
+| Gain spread under mismatch | 0.00089 sigma over 20 seeds at tt, mean 1.9905 (MOS and capacitor mismatch) | margin_mm, gain_mm: from its zero and +0.25 V samples |
+| Phase margin of the stage's loop | 75.8 to 76.5 deg, crossover 35.0 to 47.7 MHz over the four corners | loop bench (row pm): the whole stage's differential loop gain by injection in a held PHI2 |
+| Active power, clocked, test mode idle | 0.623 mW at tt | row active_power |
+| Power-down current from VDDA, comparator included | 148 nA at ff_hot, 1.26 V, 85 C | row pd_current, the larger of the two VDDD levels |
 | Amplifier input-referred offset | 1.51 mV sigma over 40 seeds, untrimmed | row offset |
-| Output-referred offset at zero input | 5.21 mV sigma, mean -0.65 mV, over 20 seeds | margin_mm (row test_offset) |
+| Output-referred offset at zero input | 5.20 mV sigma, mean -0.55 mV, over 20 seeds | margin_mm (row test_offset) |
 | Comparator threshold error under mismatch | 3.51 mV sigma over 20 seeds, referred to the differential output | comp_mm (row comp_mismatch) |
-| Settled full-scale output in test mode | 497.2 mV mean, 487.2 mV lowest, over 20 seeds; every seed fires | margin_mm (row test_fires) |
-| Output excursion when S7 opens | 85 to 104 mV over the four corners | stage bench, open_exc_mv |
-| Output within 1 mV of its held value | 0.37 to 0.52 ns after P2H falls | stage bench, open_valid_ns |
+| Settled full-scale output in test mode | 497.1 mV mean, 488.0 mV lowest, over 20 seeds; every seed fires | margin_mm (row test_fires) |
+| Output excursion when S7 opens | 69 to 88 mV over the four corners | stage bench, open_exc_mv |
+| Output within 1 mV of its held value | 0.45 ns at tt, 0.65 ns at ss_cold, 3.79 ns at ff_hot and 3.87 ns at ss_hot after P2H falls | stage bench, open_valid_ns |
 | Output noise, differential, rms | 0.35 mV at tt: 0.27 mV from the amplifier and switches in PHI2, 0.22 mV sampled kT/C | estimate, see below |
 
-The output is valid from the end of PHI2 (0.1 % settling within 40 ns of PHI2 rising, row settle) until the next PHI2 begins, except for the first 0.52 ns after the hold switch opens, during which the pins may be up to 104 mV from the held value.
+The output is valid from the end of PHI2 (0.1 % settling within 40 ns of PHI2 rising, row settle) until the next PHI2 begins, except for the first 3.87 ns after the hold switch opens (0.65 ns at tt and ss_cold), during which the pins may be up to 88 mV from the held value. The hot corners' longer tail comes from the hold switch's own source-drain coupling, whose differential part is cancelled but whose common-mode part is not (signoff/pending).
 
-With the stage's output offset and the comparator's threshold error adding as squares (6.28 mV sigma), the 20 mV margin between the settled full-scale output and the threshold is 3.2 sigma, so about 0.07 % of good parts would report THFAIL. This is an estimate from the two sigmas above, and the margin it assumes is 0.475 V against 0.495 V. In the run above the mean settled full-scale output is 497.2 mV.
+The loop's phase margin above is the stage's, from the loop bench. The row pm_core holds the drawn core alone under the same load built from devices (core_loop) to at least 60 deg, and reads 74.8 to 76.6 deg.
+
+With the stage's output offset and the comparator's threshold error adding as squares (6.27 mV sigma), the 20 mV margin between the settled full-scale output and the threshold is 3.2 sigma, so about 0.07 % of good parts would report THFAIL. This is an estimate from the two sigmas above, and the margin it assumes is 0.475 V against 0.495 V. In the run above the mean settled full-scale output is 497.1 mV. Over 60 seeds the comparator's threshold spread reads 3.77 mV rather than the 20 seeds' 3.51 mV (schematic, docs/failures.md), which would make it about 0.1 %.
 
 The whole-circuit benches drive the input at a common mode of 0.6 V. The input switches' resistance is measured over 0.3 to 0.9 V with 0.125 V per side (scnet_ron, rows ron_s1_swap to ron_s7). No whole-circuit row runs at another input common mode.
 
@@ -102,47 +110,47 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
 
 <!-- FIGURES: generated by docs/datasheet.py; do not edit by hand -->
 
-Figures from the CI run of commit c8c170d (.ci/run with an empty HOME on a clean clone, 2026-12-26). A blank cell is a corner at which the row is not run.
+Figures from the CI run of commit b1b3c70 (.ci/run with an empty HOME on a clean clone, 2026-12-26). A blank cell is a corner at which the row is not run.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_hot | Netlist |
 |---|---|---|---|---|---|---|
-| settle | <= 40 ns | 22.37 | 25.39 | 21.25 | 25.31 | hopra_core extracted, other blocks schematic |
-| settle_stretch | <= 30 ns (stretch) | 22.37 | 25.39 | 21.25 | 25.31 | hopra_core extracted, other blocks schematic |
-| gain_cm | >= 55 dB |  | 56.06 |  |  | hopra_core extracted, other blocks schematic |
-| gain_cm_stretch | >= 65 dB (stretch) |  | 56.06 |  |  | hopra_core extracted, other blocks schematic |
-| gain_swing | >= 50 dB |  | 52.08 |  |  | hopra_core extracted, other blocks schematic |
-| pm | >= 60 deg | 75.33 | 74.97 | 75.66 | 74.93 | hopra_core extracted, other blocks schematic |
-| wake | <= 250 ns | 200.5 | 200.5 | 200.5 | 199.5 | hopra_core extracted, other blocks schematic |
-| pd_current | <= 200 nA |  |  |  | 149.3 | hopra_core extracted, other blocks schematic |
-| active_power | <= 1.5 mW | 0.6181 |  |  |  | hopra_core extracted, other blocks schematic |
-| offset | <= 4 mV | 1.507 (sigma, 40 seeds) |  |  |  | hopra_core extracted, other blocks schematic |
-| mirror_pole | >= 3 x | 3.755 | 3.551 | 3.309 | 3.745 | hopra_core extracted, other blocks schematic |
-| cm_pm | >= 45 deg | 77.28 | 76.6 | 75.78 | 78.69 | hopra_core extracted, other blocks schematic |
-| function_tt | <= 10 mV | 2.181 |  |  |  | hopra_core extracted, other blocks schematic |
-| function | <= 10 mV | 2.181 | 3.078 | 1.591 | 3.104 | hopra_core extracted, other blocks schematic |
-| function_cm | <= 25 mV | 6.427 | 13.53 | 5.519 | 10.28 | hopra_core extracted, other blocks schematic |
-| model_agreement | <= 10 % | 2.615 | 3.214 | 2.483 | 4.574 | model against hopra_core extracted, other blocks schematic |
-| count_match | <= 1 cycles | 0.2734 |  |  |  | hopra_core extracted, other blocks schematic |
+| settle | <= 40 ns | 24.42 | 27.9 | 23.07 | 27.48 | hopra_core, hopra_scnet extracted, other blocks schematic |
+| settle_stretch | <= 30 ns (stretch) | 24.42 | 27.9 | 23.07 | 27.48 | hopra_core, hopra_scnet extracted, other blocks schematic |
+| gain_cm | >= 55 dB |  | 56.06 |  |  | hopra_core, hopra_scnet extracted, other blocks schematic |
+| gain_cm_stretch | >= 65 dB (stretch) |  | 56.06 |  |  | hopra_core, hopra_scnet extracted, other blocks schematic |
+| gain_swing | >= 50 dB |  | 52.12 |  |  | hopra_core, hopra_scnet extracted, other blocks schematic |
+| pm | >= 60 deg | 76.05 | 75.86 | 76.52 | 75.79 | hopra_core, hopra_scnet extracted, other blocks schematic |
+| wake | <= 250 ns | 200.5 | 200.5 | 200.5 | 199.5 | hopra_core, hopra_scnet extracted, other blocks schematic |
+| pd_current | <= 200 nA |  |  |  | 148.4 | hopra_core, hopra_scnet extracted, other blocks schematic |
+| active_power | <= 1.5 mW | 0.6229 |  |  |  | hopra_core, hopra_scnet extracted, other blocks schematic |
+| offset | <= 4 mV | 1.507 (sigma, 40 seeds) |  |  |  | hopra_core, hopra_scnet extracted, other blocks schematic |
+| mirror_pole | >= 3 x | 3.939 | 3.738 | 3.512 | 3.891 | hopra_core, hopra_scnet extracted, other blocks schematic |
+| cm_pm | >= 45 deg | 77.97 | 77.39 | 76.62 | 79.26 | hopra_core, hopra_scnet extracted, other blocks schematic |
+| function_tt | <= 10 mV | 2.35 |  |  |  | hopra_core, hopra_scnet extracted, other blocks schematic |
+| function | <= 10 mV | 2.35 | 3.22 | 1.781 | 3.224 | hopra_core, hopra_scnet extracted, other blocks schematic |
+| function_cm | <= 25 mV | 6.009 | 13.25 | 5.435 | 9.683 | hopra_core, hopra_scnet extracted, other blocks schematic |
+| model_agreement | <= 10 % | 0.6977 | 0.5963 | 0.9345 | 1.472 | model against hopra_core, hopra_scnet extracted, other blocks schematic |
+| count_match | <= 1 cycles | 0.0821 |  |  |  | hopra_core, hopra_scnet extracted, other blocks schematic |
 | logic_bench | <= 0 failures | 0 |  |  |  | RTL with the model (Icarus) |
 | logic_reset | <= 0 outputs | 0 |  |  |  | RTL (Icarus) |
 | flow_setup | >= 0 ns | 0.5181 |  |  |  | routed sequencer, slow and fast Liberty |
 | flow_hold | >= 0 ns | 0.0819 |  |  |  | routed sequencer, slow and fast Liberty |
 | flow_drc | <= 0 violations | 0 |  |  |  | routed sequencer |
-| count_match_phase | <= 1 cycles | 0.5814 at tphase=1.5n; 0.1171 at tphase=3n |  |  |  | hopra_core extracted, other blocks schematic |
-| gain_cm_hv_cold | >= 55 dB |  |  | 59.74 at vdd=1.26 |  | hopra_core extracted, other blocks schematic |
-| comp_threshold | <= 10 mV | 2.75 | 0.75 | 2.75 | 1.75 | hopra_core extracted, other blocks schematic |
-| comp_pd_reset | <= 0.1 V | 5.035e-07 | 5.164e-07 | 3.56e-07 | 6.639e-06 | hopra_core extracted, other blocks schematic |
-| hold | <= 10 mV | 1.888 | 0.9921 | 2.619 | 4.012 | hopra_core extracted, other blocks schematic |
-| ron_s1_swap | <= 2000 ohm | 652.2 | 1070 | 1243 | 507.1 | hopra_core extracted, other blocks schematic |
-| ron_s2 | <= 1000 ohm | 536.7 | 898.7 | 640.7 | 537.5 | hopra_core extracted, other blocks schematic |
-| ron_s4 | <= 2000 ohm | 652.2 | 1070 | 1243 | 505.7 | hopra_core extracted, other blocks schematic |
-| ron_s5 | <= 1000 ohm | 326.1 | 534.8 | 621.6 | 252.8 | hopra_core extracted, other blocks schematic |
-| ron_s7 | <= 100 ohm | 44.43 | 73.18 | 86.43 | 34.12 | hopra_core extracted, other blocks schematic |
-| bias_wake | <= 45 ns | 20.72 | 24.77 | 22.99 | 19.15 | hopra_core extracted, other blocks schematic |
-| comp_mismatch | <= 3.8 mV | 3.51 (sigma, 20 seeds) |  |  |  | hopra_core extracted, other blocks schematic |
-| test_offset | <= 5.5 mV | 5.215 (sigma, 20 seeds) |  |  |  | hopra_core extracted, other blocks schematic |
-| test_fires | >= 1 fraction | 1 (mean, 20 seeds) |  |  |  | hopra_core extracted, other blocks schematic |
-| pm_core | >= 60 deg | 65.94 | 65.89 | 63.8 | 64.76 | extracted |
+| count_match_phase | <= 1 cycles | 0.3809 at tphase=1.5n; 0.3115 at tphase=3n |  |  |  | hopra_core, hopra_scnet extracted, other blocks schematic |
+| gain_cm_hv_cold | >= 55 dB |  |  | 59.74 at vdd=1.26 |  | hopra_core, hopra_scnet extracted, other blocks schematic |
+| comp_threshold | <= 10 mV | 2.75 | 0.75 | 2.75 | 1.25 | hopra_core, hopra_scnet extracted, other blocks schematic |
+| comp_pd_reset | <= 0.1 V | 5.035e-07 | 5.164e-07 | 3.56e-07 | 6.639e-06 | hopra_core, hopra_scnet extracted, other blocks schematic |
+| hold | <= 10 mV | 1.836 | 0.7419 | 2.128 | 2.845 | hopra_core, hopra_scnet extracted, other blocks schematic |
+| bias_wake | <= 45 ns | 20.72 | 24.77 | 22.99 | 19.15 | hopra_core, hopra_scnet extracted, other blocks schematic |
+| comp_mismatch | <= 3.8 mV | 3.51 (sigma, 20 seeds) |  |  |  | hopra_core, hopra_scnet extracted, other blocks schematic |
+| test_offset | <= 5.5 mV | 5.199 (sigma, 20 seeds) |  |  |  | hopra_core, hopra_scnet extracted, other blocks schematic |
+| test_fires | >= 1 fraction | 1 (mean, 20 seeds) |  |  |  | hopra_core, hopra_scnet extracted, other blocks schematic |
+| pm_core | >= 60 deg | 75.64 | 75.73 | 76.64 | 74.84 | extracted |
+| ron_s1_swap | <= 2000 ohm | 652.2 | 1070 | 1243 | 507.2 | extracted |
+| ron_s2 | <= 1000 ohm | 536.7 | 898.7 | 640.7 | 537.5 | extracted |
+| ron_s4 | <= 2000 ohm | 652.2 | 1070 | 1243 | 505.7 | extracted |
+| ron_s5 | <= 1000 ohm | 326.1 | 534.8 | 621.6 | 252.8 | extracted |
+| ron_s7 | <= 100 ohm | 44.43 | 73.18 | 86.43 | 34.12 | extracted |
 
 <!-- END FIGURES -->
 
@@ -150,7 +158,7 @@ Figures from the CI run of commit c8c170d (.ci/run with an empty HOME on a clean
 
 ![Settling of the -0.5 to +0.5 V step at tt](settle_tt.png)
 
-Settling of the full step at tt: the differential output and its distance from the settled value, against the 0.1 % band and the 40 ns limit (settle bench at tt in the CI run of commit c8c170d, core extracted, drawn by docs/plot_datasheet.py).
+Settling of the full step at tt: the differential output and its distance from the settled value, against the 0.1 % band and the 40 ns limit (settle bench at tt in the CI run of commit b1b3c70, core and scnet extracted, drawn by docs/plot_datasheet.py).
 
 ![Wake-up against the release offset](wake_offset.png)
 
@@ -158,7 +166,7 @@ Wake-up against the offset of PD's fall in the clock period, at the four corners
 
 ![Output offset histogram](offset_tt.png)
 
-Output-referred offset at zero input over the 20 fixed seeds of margin_mm at tt (the CI run of commit c8c170d, core extracted).
+Output-referred offset at zero input over the 20 fixed seeds of margin_mm at tt (the CI run of commit b1b3c70, core and scnet extracted).
 
 ![Open-loop gain against temperature](gain_temp.png)
 
