@@ -71,7 +71,7 @@ Figures from the CI run of commit b1b3c70 (.ci/run with an empty HOME on a clean
 
 ## Tools
 
-The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, KLayout (its `klayout` command, which draws the kit's device PCells), Python 3 with gdstk (requirements.txt) and `signoff`, the sign-off command installed on the project's machines. `signoff` runs the benches at every corner and holds each figure to the specification; on the drawn core it also runs the kit's KLayout DRC deck, Magic's extraction and netgen's LVS. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending.
+The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, KLayout (its `klayout` command, which draws the kit's device PCells), Python 3 with gdstk (requirements.txt) and `signoff`, the sign-off command installed on the project's machines. `signoff` runs the benches at every corner and holds each figure to the specification; on each drawn block (signoff/hopra_core.toml, signoff/hopra_scnet.toml) it also runs the kit's KLayout DRC deck, Magic's extraction and netgen's LVS. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending.
 
 ## Commands
 

@@ -174,4 +174,8 @@ Open-loop DC gain at common mode and with each output 0.25 V from common mode, a
 
 ![The drawn core](core_layout.png)
 
-The drawn core, hopra_core (layout/core.py, `make layout-png`).
+The drawn core, hopra_core (layout/core.py, `make layout-png`), with its VDDA and VSS straps on TopMetal1 up both sides.
+
+![The drawn switched-capacitor network](scnet_layout.png)
+
+The drawn switched-capacitor network, hopra_scnet (layout/scnet.py, `make layout-png`): the Cs/Cf array with its ring of dummy units, the switches below it, and S7 with its dummies and neutralising capacitors at the output edge.
