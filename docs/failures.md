@@ -188,3 +188,6 @@ Once scnet was drawn, its extraction held 22.7 fF from OP to VOUTP and from ON t
 
 ## Comparator kickback in test mode, attempt 1
 With TCLK running, each StrongARM decision stepped the tail node S by about 0.5 V under the 16u x 1u pair, whose gates are as large as the top plates. Far from the threshold one pair device is on and the other nearly off, so the two gates took unequal kicks, which CA and CC passed to OP/ON: 7.8 mV peak to peak differential at a held -0.5 V driven through 1 kohm into 2 pF, the amplifier's closed-loop output resistance and load in PHI2 (comp_run, kick_mv, tt, schematic; 7.19 to 7.79 mV over the four corners). Switches between CA/CC and the pair's gates that open as the tail turns on and close after the reset left 1.8 to 1.9 mV on the schematic; grounding S in reset left 0.5 mV but raised the threshold spread from 3.8 to 4.3 mV sigma (60 seeds). The drawn comparator with the switches matched LVS, but its extraction read 6.0 mV at tt, made no decision in comp_th's staircase at ss_hot and ss_cold within the 2.5 ns clock pulse, and delayed CMP from 1.3 to 7.7 ns after the crossing, which moves the test-mode count by about 1.3 cycles. The comparator in circuits/comp.spice is the one without switches, and the kick stands in signoff/pending. Over 60 seeds the comparator reads 3.77 mV sigma against the row's 3.8 mV, where the row's 20 seeds read 3.51 mV, so that margin is thinner than the row shows.
+
+## CI time with scnet extracted
+With scnet drawn, a whole-circuit stage run at tt took 316 s against 210 s with scnet as a schematic, and a run of signoff/hopra.toml used 250 CPU minutes (`signoff run -j 4`, core and scnet extracted, comparator schematic, commit 4b4f11a). Most long decks printed at 0.1 ns without a maximum step, and ngspice then caps every step at the print step, also through held phases. Each cut below was run on an A/B copy of its deck at one corner, core and scnet extracted. stage with steps up to 1 ns read every figure within 0.04 ns and 0.01 mV in 226 s against 347 s, and the other whole-circuit decks took the same limit. settle did not: at 0.5 ns it read 24.33 ns against 24.51 ns at tt, so it keeps its 0.05 ns step. wake now releases PD 100 ns after the start rather than 200 ns (the same PHI2 ends within 1 uV at ss_hot, 298 against 370 s). offset reads its residue 48 ns into PHI2 at reltol 1e-5 (within 0.2 and 0.1 uV on three seeds, 64 against 99 s). margin_mm starts TCLK 24 ns into its full-scale PHI2 (the same figures on two seeds, 120 against 185 s). cmloop steps at 0.1 ns (cm_pm 76.829 deg both ways at ss_cold, 119 against 297 s), loop at 50 ps (pm the same to 0.001 deg, fp3_ratio 3.487 against 3.547 at ss_cold, 227 against 346 s) and comp_th up to 0.2 ns (the same thresholds at ss_hot, 304 against 350 s). `.ci/run` on a clean clone of commit b1b3c70 then took 2020 s and 205.3 CPU minutes, still over the 30 minutes and 200 CPU minutes aimed at (signoff/pending, ci_time).
