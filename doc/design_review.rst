@@ -6,7 +6,8 @@ for none, and the test or run that covers it. Severity is high where a binding r
 function would fail, medium where an own row, the test mode's result or a margin would, and low for
 CI time, documentation and tools. Figures marked CI come from the CI run of commit b1b3c70 (``.ci/run``
 on a clean clone, drawn core and scnet extracted, the other blocks schematic) unless the row names another run.
-Longer evidence is in docs/failures.md and in the runs named.
+Figures in the failing-case column are the reviews' hand estimates, or, for the D rows, runs named
+in docs/failures.md. Longer evidence is in docs/failures.md and in the runs named.
 
 Tags: R, the first review of the plan; P, the second review (its cases 1 to 6); C, the round that closed
 the corners and drew the core (its cases 1 to 10); T, the review of the model, sequencer and test mode;
@@ -345,7 +346,8 @@ Review of the signed-off macro
      - This file.
    * - D12
      - The drawn S7 couples each output onto its own held pin by 22.7 fF through its source and drain
-       stripes, so PHI1's collapse of OP/ON moved the held output by up to 8.1 mV.
+       stripes, so PHI1's collapse of OP/ON moved the held output by up to 8.1 mV (stage bench, core and
+       scnet extracted, before the fix).
      - high
      - A cap_cmim from the opposite output onto each pin (XCNP, XCNN) cancels the differential step; the
        common-mode share leaves the pins about 3.9 ns to settle within 1 mV at the hot corners (pending).

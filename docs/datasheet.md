@@ -72,7 +72,7 @@ DONE     ____________________________________________________________________/~~
 COUNT                                                        |<-------->|
 ```
 
-While the comparator decides (TEST_EN high, TCLK running, PHI2), each decision far from the threshold kicks OP/ON, and through the hold switch the pins, by 7.2 to 7.8 mV peak to peak differential at a held -0.5 V output (comp_run, kick_mv, the amplifier represented by 1 kohm into 2 pF, schematic comparator, four corners). The output held through the next PHI1 can then differ by that much with the phase of the last decision. The count and the precheck read CMP, not the held output, and with TEST_EN low the comparator makes no decision, so normal operation is not affected. Reducing this kick is open (signoff/pending, comp_kickback).
+While the comparator decides (TEST_EN high, TCLK running, PHI2), each decision far from the threshold kicks OP/ON, and through the hold switch the pins, by 7.2 to 7.8 mV peak to peak differential at a held -0.5 V output (comp_run, kick_mv, the amplifier represented by 1 kohm into 2 pF, schematic comparator, four corners, in the CI run of commit b1b3c70). The output held through the next PHI1 can then differ by that much with the phase of the last decision. The count and the precheck read CMP, not the held output, and with TEST_EN low the comparator makes no decision, so normal operation is not affected. Reducing this kick is open (signoff/pending, comp_kickback).
 
 The count is a proxy for the wake-up time. It counts test-clock cycles from the sequencer's own release of power-down until the comparator finds the output past 95 % of its final value, less the comparator's fixed latency. It does not measure the 0.1 % settling that the wake-up row is specified at.
 
